@@ -1,0 +1,299 @@
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(ValueError):
+    """The input cannot give a figure."""
+
+
+# INPUT CHECKS
+
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numeric ({error})") from None
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: NaN or inf value")
+    return array
+
+
+def _scalar(value, name):
+    array = _array(value, name)
+    if array.ndim != 0:
+        raise MeasureError(f"{name}: expected a single number")
+    return float(array)
+
+
+def _trace(x, y, x_name="t"):
+    x = _array(x, x_name)
+    y = _array(y, "y")
+    if x.ndim != 1 or y.shape != x.shape:
+        raise MeasureError(f"{x_name} and y must be 1-D and of equal length")
+    if x.size < 2:
+        raise MeasureError(f"too few points ({x.size})")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{x_name} is not strictly increasing")
+    return x, y
+
+
+def _window(t, start, stop):
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not start < stop:
+        raise MeasureError(f"empty window [{start:g}, {stop:g}]")
+
+    # Let a bound that misses the record end by rounding alone count as the end.
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"window [{start:g}, {stop:g}] outside the record [{t[0]:g}, {t[-1]:g}]")
+    return max(start, t[0]), min(stop, t[-1])
+
+
+def _clip(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    edges = np.interp([start, stop], t, y)
+    return (np.concatenate(([start], t[inside], [stop])),
+            np.concatenate(([edges[0]], y[inside], [edges[1]])))
+
+
+def _result(array):
+    return float(array) if np.ndim(array) == 0 else array
+
+
+# WRDATA FILES
+
+def read_wrdata(path, columns):
+    """Numeric columns of an ngspice wrdata file, checked against the expected count."""
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+        raise MeasureError(f"bad column count {columns!r}")
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    rows = []
+    first = True
+    for number, line in enumerate(lines, start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != columns:
+            raise MeasureError(
+                f"{path}:{number}: {len(tokens)} columns, expected {columns}")
+
+        # wr_vecnames puts one line of vector names first
+        header = first and not any(_is_number(token) for token in tokens)
+        first = False
+        if header:
+            continue
+
+        try:
+            rows.append([float(token) for token in tokens])
+        except ValueError:
+            raise MeasureError(
+                f"{path}:{number}: non-numeric token in {line.strip()!r}") from None
+
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or inf value")
+    return data
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+# TRANSIENT RECORDS
+
+def mean_over(t, y, start, stop):
+    """Time-weighted mean of y over [start, stop]."""
+    t, y = _trace(t, y)
+    start, stop = _window(t, start, stop)
+    tw, yw = _clip(t, y, start, stop)
+    area = np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw))
+    return float(area / (stop - start))
+
+
+def tone_amplitude(t, y, freq, start, stop, points=65536):
+    """Peak amplitude of the freq component of y over a window of whole periods."""
+    t, y = _trace(t, y)
+    freq = _scalar(freq, "freq")
+    if freq <= 0:
+        raise MeasureError(f"tone frequency must be positive, got {freq:g}")
+    start, stop = _window(t, start, stop)
+    if isinstance(points, bool) or not isinstance(points, int):
+        raise MeasureError(f"bad point count {points!r}")
+
+    periods = (stop - start) * freq
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 1e-6 * whole:
+        raise MeasureError(
+            f"window of {stop - start:g} s holds {periods:.6g} periods of {freq:g} Hz")
+    if points <= 2 * whole:
+        raise MeasureError(f"{points} points cannot resolve {whole} periods")
+
+    # The grid leaves out stop, which is the same phase as start.
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, t, y)
+    phase = 2 * np.pi * whole * np.arange(points) / points
+    bin_value = np.sum(samples * np.exp(-1j * phase))
+    return float(2 * abs(bin_value) / points)
+
+
+def settle_time(t, y, t_edge, band=0.02, final_window=None):
+    """Time from t_edge to the last exit of y from final*(1 +- band).
+
+    final_window defaults to the last tenth of the record after t_edge.
+    """
+    t, y = _trace(t, y)
+    t_edge = _scalar(t_edge, "t_edge")
+    band = _scalar(band, "band")
+    if not t[0] <= t_edge < t[-1]:
+        raise MeasureError(f"edge at {t_edge:g} outside the record [{t[0]:g}, {t[-1]:g}]")
+    if not 0 < band < 1:
+        raise MeasureError(f"band must lie in (0, 1), got {band:g}")
+    if final_window is None:
+        final_window = 0.1 * (t[-1] - t_edge)
+    final_window = _scalar(final_window, "final_window")
+    if not 0 < final_window <= t[-1] - t_edge:
+        raise MeasureError(f"final window {final_window:g} s does not fit after the edge")
+
+    final_start = t[-1] - final_window
+    final = mean_over(t, y, final_start, t[-1])
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative band is undefined")
+    half_width = abs(final) * band
+    low, high = final - half_width, final + half_width
+
+    _, tail = _clip(t, y, final_start, t[-1])
+    if np.any((tail < low) | (tail > high)):
+        raise MeasureError(
+            f"not settled: the last {final_window:g} s leave the band around {final:g}")
+
+    tw, yw = _clip(t, y, t_edge, t[-1])
+    outside = np.flatnonzero((yw < low) | (yw > high))
+    if outside.size == 0:
+        return 0.0
+
+    # Interpolate the re-entry between the last sample outside and the next one.
+    index = outside[-1]
+    limit = low if yw[index] < low else high
+    fraction = (limit - yw[index]) / (yw[index + 1] - yw[index])
+    return float(tw[index] + fraction * (tw[index + 1] - tw[index]) - t_edge)
+
+
+# SWEEPS
+
+def resonance(freq, re, im):
+    """Frequency where the phase of Z falls through zero, nearest the |Z| peak."""
+    freq, re = _trace(freq, re, "freq")
+    _, im = _trace(freq, im, "freq")
+    phase = np.arctan2(im, re)
+
+    # Only the passive half-plane counts. A jump from +180 to -180 degrees
+    # would also change the sign of the phase.
+    falls = np.flatnonzero((phase[:-1] > 0) & (phase[1:] <= 0) & (re[:-1] > 0) & (re[1:] > 0))
+    if falls.size == 0:
+        raise MeasureError("the phase of Z never goes from inductive to capacitive")
+
+    crossings = []
+    for index in falls:
+        fraction = phase[index] / (phase[index] - phase[index + 1])
+        crossings.append(freq[index] + fraction * (freq[index + 1] - freq[index]))
+    crossings = np.array(crossings)
+
+    peak = freq[np.argmax(np.hypot(re, im))]
+    return float(crossings[np.argmin(np.abs(crossings - peak))])
+
+
+def pick_code(res_by_code, target):
+    """Code whose resonance is closest to target, and its error in percent."""
+    target = _scalar(target, "target")
+    if target <= 0:
+        raise MeasureError(f"target must be positive, got {target:g}")
+    if not res_by_code:
+        raise MeasureError("no codes to pick from")
+    candidates = [(abs(_scalar(f, f"code {code}") - target), code, float(f))
+                  for code, f in res_by_code.items()]
+    _, code, f = min(candidates, key=lambda entry: (entry[0], entry[1]))
+    return code, (f - target) / target * 100
+
+
+def s11_db(re, im, z0=50.0):
+    """S11 in dB of an input impedance re + j im against z0."""
+    re = _array(re, "re")
+    im = _array(im, "im")
+    if re.shape != im.shape:
+        raise MeasureError(f"re {re.shape} and im {im.shape} differ in shape")
+    z = re + 1j * im
+    z0 = _scalar(z0, "z0")
+    if z0 <= 0:
+        raise MeasureError(f"z0 must be positive, got {z0:g}")
+    if np.any(z + z0 == 0):
+        raise MeasureError(f"Z = -{z0:g} ohm has no reflection coefficient")
+
+    # An exact match gives -inf dB, which is a valid figure.
+    with np.errstate(divide="ignore"):
+        return _result(20 * np.log10(np.abs((z - z0) / (z + z0))))
+
+
+def worst(values, largest=True):
+    """Key and value of the largest entry (smallest with largest=False)."""
+    if not values:
+        raise MeasureError("no values")
+    entries = []
+    for key, value in values.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{key}: not numeric ({value!r})") from None
+        if math.isnan(number):
+            raise MeasureError(f"{key}: NaN")
+        entries.append((key, number))
+    pick = max if largest else min
+    return pick(entries, key=lambda entry: entry[1])
+
+
+# NOISE AND LEVELS
+
+def noise_figure_db(out_noise_psd, gain_sq, rs=50.0, t0=290.0):
+    """Noise figure from the circuit's own output noise and the gain from the source EMF.
+
+    out_noise_psd is in V^2/Hz. Note that ngspice's onoise_spectrum is in
+    V/sqrt(Hz) and must be squared first.
+    """
+    psd = _array(out_noise_psd, "out_noise_psd")
+    gain_sq = _array(gain_sq, "gain_sq")
+    rs = _scalar(rs, "rs")
+    t0 = _scalar(t0, "t0")
+    if np.any(psd < 0):
+        raise MeasureError("negative noise density")
+    if np.any(gain_sq <= 0) or rs <= 0 or t0 <= 0:
+        raise MeasureError("gain_sq, rs and t0 must be positive")
+    try:
+        source = 4 * BOLTZMANN * t0 * rs * gain_sq
+        return _result(10 * np.log10(1 + psd / source))
+    except ValueError as error:
+        raise MeasureError(f"shapes do not match ({error})") from None
+
+
+def dbm_to_amplitude(p_dbm, r=50.0):
+    """Peak amplitude of a sine of p_dbm into r."""
+    p_dbm = _array(p_dbm, "p_dbm")
+    r = _scalar(r, "r")
+    if r <= 0:
+        raise MeasureError(f"r must be positive, got {r:g}")
+    watts = 1e-3 * 10 ** (p_dbm / 10)
+    return _result(np.sqrt(2 * watts * r))

@@ -1,0 +1,145 @@
+* rxfe_core: stacked LNA and transconductor, trim array, folded PMOS quad
+
+.subckt rxfe_core lna_in m1_s t1_a t1_b t1_c t2_a t2_b lo_p lo_n if_p if_n
++ irep vb_p vb_lo trim2 trim1 trim0 pd pdb vdd vss
+
+* LNA INPUT
+xcin lna_in g1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ 3.3 pF DC block, 20 ohm at 2.44 GHz
+xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6                $ C', sets input Q near 1.4 with LG of 8 nH
+xcn t1_b g1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9               $ Cn, equal to Cgd of M1 at the operating point
+xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 37 kohm, gate bias noise well below 50 ohm source
+
+* M1, 1.6 mA: lvt and 320 um keep VGS low enough for the stack at 1.62 V
+xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32
++ ad=48.14 as=49.59 pd=329.28 ps=342.16
+
+* LOAD TANK T1
+xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95        $ fixed part, plates over 10 um keep the edge term small
+xcint_a t1_a g3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
+xcint_b t1_b g4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, six times the gate capacitance of M3
+xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* TRIM ARRAY
+* Each bit is a capacitor pair across the tank with an NMOS switch between
+* them. The switch nodes sit at vdd when off, so the junctions stay reverse
+* biased at full tank swing, and at vss when on for the lowest resistance.
+xbit0 t1_a t1_b trim0 vdd vss rxfe_trim_bit0
+xbit1 t1_a t1_b trim1 vdd vss rxfe_trim_bit1
+xbit2 t1_a t1_b trim2 vdd vss rxfe_trim_bit2
+
+* TRANSCONDUCTOR M3, M4
+* Deep n-well devices with the p-well on X (t1_c), so the body terminal is X.
+xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 19 kohm, gate bias behind Csh
+xrg4 vb_gm g4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16   $ 0.8 mA, gm near 14 mS
++ ad=13.92 as=15.66 pd=100.64 ps=113.28
+xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16
++ ad=13.92 as=15.66 pd=100.64 ps=113.28
+xcbyp t1_c vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ Cbyp, holds X at RF ground
+
+* REPLICA BRANCH
+* One sixteenth of M1 under one eighth of M3 at equal current density, so
+* V(X) follows VGS of M1. 20 um of M1 width keeps sigma(I)/I under 5 %.
+xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+xcrep vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ holds vb_gm against the gate-bias ripple
+xrep_in irep vb_gm vss sky130_fd_pr__res_high_po w=2 l=0.5       $ short poly link, keeps irep off the RF node
+xmpd_gm vb_gm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* T2 LOAD AND COUPLING
+xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6                $ tunes T2 to 2.44 GHz with the drain and Cc loads
+xcc_p t2_a qs_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz
+xcc_n t2_b qs_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* QUAD CURRENT SOURCES M5, M6
+xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10   $ ten bias units, 200 uA
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+
+* SWITCHING QUAD
+* Wide devices so the on switch presents about 200 ohm to Cc and takes most
+* of the RF current from T2.
+xm7 if_p gq_p qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+xm8 if_n gq_n qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+xm9 if_p gq_n qs_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+xm10 if_n gq_p qs_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=6.96 pd=44.64 ps=53.56
+
+* LO COUPLING
+xclo_p lo_p gq_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31            $ 1.9 pF, ten times the quad gate load
+xclo_n lo_n gq_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 19 kohm, corner near 10 MHz
+xrlo_n vb_lo gq_n vss sky130_fd_pr__res_high_po w=0.35 l=20
+.ends rxfe_core
+
+* TRIM BITS
+* Unit capacitor 5 um square (53 fF). The switch width doubles with the
+* capacitance so every bit keeps Q above 40.
+.subckt rxfe_trim_bit0 a b bit vdd vss
+xca a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 as=2.32 pd=9.16 ps=18.32
+xdrv bit gate vdd vss rxfe_trim_driver
+xpull_a gate na vdd vss rxfe_trim_pull
+xpull_b gate nb vdd vss rxfe_trim_pull
+.ends rxfe_trim_bit0
+
+.subckt rxfe_trim_bit1 a b bit vdd vss
+xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 as=3.48 pd=18.32 ps=27.48
+xdrv bit gate vdd vss rxfe_trim_driver
+xpull_a gate na vdd vss rxfe_trim_pull
+xpull_b gate nb vdd vss rxfe_trim_pull
+.ends rxfe_trim_bit1
+
+.subckt rxfe_trim_bit2 a b bit vdd vss
+xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca3 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xca4 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb3 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcb4 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
++ ad=4.64 as=5.8 pd=36.64 ps=45.8
+xdrv bit gate vdd vss rxfe_trim_driver
+xpull_a gate na vdd vss rxfe_trim_pull
+xpull_b gate nb vdd vss rxfe_trim_pull
+.ends rxfe_trim_bit2
+
+* Static driver of one switch gate
+.subckt rxfe_trim_driver bit gate vdd vss
+xinv_p bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf_p gate bitb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_n gate bitb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends rxfe_trim_driver
+
+* Weak inverter from the switch gate to one switch node: vdd when the
+* switch is off, vss when it is on.
+.subckt rxfe_trim_pull gate node vdd vss
+xpu node gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4         $ about 200 kohm, negligible tank load
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rxfe_trim_pull
