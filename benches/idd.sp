@@ -1,0 +1,14 @@
+rxfe supply current, LO running, no RF
+.param code=4 rf_amp=0 rf_freq=2.442g rf_ac=0 rs_noisy=1 lo_amp=0.6 lo_freq=2.442g
+.param pd_start=0 pd_end=0 pd_time=1n
+.include $ROOT/circuits/rxfe.sp
+.include $ROOT/benches/harness.sp
+
+.control
+set num_threads=1
+save i(vmeas_vdd) i(vmeas_iref)
+tran 5p 210n 0 5p
+let isupply = i(vmeas_vdd) + i(vmeas_iref)
+wrdata supply isupply
+.endc
+.end

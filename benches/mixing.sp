@@ -1,0 +1,14 @@
+rxfe conversion gain, one tone at -40 dBm
+.param code=4 rf_amp=6.3246m rf_freq=2.462g rf_ac=0 rs_noisy=1 lo_amp=0.6 lo_freq=2.442g
+.param pd_start=0 pd_end=0 pd_time=1n
+.include $ROOT/circuits/rxfe.sp
+.include $ROOT/benches/harness.sp
+
+.control
+set num_threads=1
+save v(if_p) v(if_n)
+tran 5p 600n 0 5p
+let vif = v(if_p) - v(if_n)
+wrdata if_wave vif
+.endc
+.end

@@ -1,0 +1,148 @@
+"""Figures of the plain rxfe testbenches, from the files each deck writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+import meas
+
+TANK_TARGET = 2.44e9
+UNTRIMMED_CODE = 4
+CODES = range(8)
+BAND = (2.40e9, 2.48e9)
+LO_FREQ = 2.442e9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise meas.MeasureError("SIGNOFF_DIR is not set to a run folder")
+    return folder
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise meas.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def whole_lo_window(start, periods=250):
+    return start, start + periods / LO_FREQ
+
+
+# TRIM
+
+def tank_resonances(folder):
+    resonances = {}
+    for code in CODES:
+        data = meas.read_wrdata(os.path.join(folder, f"tank_code{code}"), 3)
+        resonances[code] = meas.resonance(data[:, 0], data[:, 1], data[:, 2])
+    return resonances
+
+
+def trim(folder):
+    resonances = tank_resonances(folder)
+    code, error = meas.pick_code(resonances, TANK_TARGET)
+    untrimmed = (resonances[UNTRIMMED_CODE] - TANK_TARGET) / TANK_TARGET * 100
+    for each in CODES:
+        emit(f"res_code{each}_ghz", resonances[each] / 1e9)
+    emit("trim_code", code)
+    emit("res_error_pct", abs(error))
+    emit("untrimmed_error_pct", abs(untrimmed))
+
+
+# INPUT MATCH
+
+def s11(folder):
+    worst_by_code = {}
+    for code in CODES:
+        data = meas.read_wrdata(os.path.join(folder, f"s11_code{code}"), 3)
+        freq = data[:, 0]
+        if freq[0] > BAND[0] * 1.0001 or freq[-1] < BAND[1] * 0.9999:
+            raise meas.MeasureError("the sweep does not cover the band")
+        reflection = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        worst_by_code[code] = float(reflection.max())
+    for code in CODES:
+        emit(f"s11_code{code}_db", worst_by_code[code])
+    code, value = meas.worst(worst_by_code, largest=True)
+    emit("s11_worst_code", code)
+    emit("s11_max_db", value)
+
+
+# SUPPLY
+
+def mean_supply(folder, start):
+    data = meas.read_wrdata(os.path.join(folder, "supply"), 2)
+    begin, end = whole_lo_window(start)
+    return meas.mean_over(data[:, 0], data[:, 1], begin, end)
+
+
+def idd(folder):
+    emit("idd_ma", mean_supply(folder, 100e-9) * 1e3)
+
+
+def pd(folder):
+    emit("ipd_ua", mean_supply(folder, 100e-9) * 1e6)
+
+
+# ENABLE
+
+ENABLE_EDGE = 100e-9
+GATE_CHECK = 1.2e-6
+FINAL_WINDOW = 0.5e-6
+
+
+def enable(folder):
+    data = meas.read_wrdata(os.path.join(folder, "supply"), 4)
+    time, current, gate = data[:, 0], data[:, 1], data[:, 3]
+    settle = meas.settle_time(time, current, ENABLE_EDGE, band=0.02,
+                              final_window=FINAL_WINDOW)
+    gate_final = meas.mean_over(time, gate, time[-1] - FINAL_WINDOW, time[-1])
+    gate_error = np.interp(ENABLE_EDGE + GATE_CHECK, time, gate) - gate_final
+    emit("settle_us", settle * 1e6)
+    emit("m1_gate_error_mv", gate_error * 1e3)
+
+
+# NOISE
+
+def noise(folder):
+    rf_noise = meas.read_wrdata(os.path.join(folder, "rf_noise"), 2)[0, 1]
+    rf_gain = meas.read_wrdata(os.path.join(folder, "rf_gain"), 3)[0]
+    if_noise = meas.read_wrdata(os.path.join(folder, "if_noise"), 2)[0, 1]
+    wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
+
+    gain_sq = rf_gain[1] ** 2 + rf_gain[2] ** 2
+    nf_db = meas.noise_figure_db(rf_noise ** 2, gain_sq)
+
+    # The IF stage at 2 MHz (quad at the LO crossover, loads, sinks, CMFB) is
+    # referred to the input through the conversion gain from the source EMF,
+    # measured at 20 MHz IF and -40 dBm, where the IF response is flat.
+    emf = 2 * meas.dbm_to_amplitude(-40)
+    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], 20e6, 50e-9, 150e-9)
+    conversion_sq = (if_amplitude / emf) ** 2
+    source_psd = 4 * meas.BOLTZMANN * 290.0 * 50.0
+    factor = 10 ** (nf_db / 10) + if_noise ** 2 / (source_psd * conversion_sq)
+    emit("nf_db", nf_db)
+    emit("nf_total_est_db", 10 * math.log10(factor))
+
+
+BENCHES = {"trim": trim, "s11": s11, "idd": idd, "pd": pd, "enable": enable,
+           "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](run_folder())
+    except meas.MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
