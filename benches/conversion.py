@@ -1,6 +1,6 @@
 """Conversion gain after the trim search, as one signoff command bench.
 
-Usage: conversion.py RF_FREQ_HZ IF_FREQ_HZ
+Usage: conversion.py RF_FREQ_HZ IF_FREQ_HZ [LEVEL_DBM]
 """
 
 import math
@@ -14,7 +14,7 @@ import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WINDOW = (100e-9, 600e-9)
-LEVEL_DBM = -40.0
+DEFAULT_LEVEL_DBM = -40.0
 
 
 def deck_text(template, params):
@@ -28,7 +28,8 @@ def deck_text(template, params):
     body = lines[1:]
     for name, value in params.items():
         pattern = re.compile(rf"(^\.param .*\b{name}=)\S+")
-        hits = [index for index, line in enumerate(body) if pattern.search(line)]
+        hits = [index for index, line in enumerate(body) if pattern.search(line)
+                for _ in re.findall(rf"\b{name}=", line)]
         if len(hits) != 1:
             raise meas.MeasureError(f"{template}: parameter {name} not found once")
         body[hits[0]] = pattern.sub(rf"\g<1>{value}", body[hits[0]])
@@ -58,10 +59,11 @@ def simulate(folder, name, text, outputs):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     rf_freq, if_freq = float(argv[1]), float(argv[2])
+    level = float(argv[3]) if len(argv) == 4 else DEFAULT_LEVEL_DBM
     try:
         folder = post.run_folder()
 
@@ -72,7 +74,7 @@ def main(argv):
         code, error = meas.pick_code(resonances, post.TANK_TARGET)
 
         # MIXING
-        amplitude = meas.dbm_to_amplitude(LEVEL_DBM)
+        amplitude = meas.dbm_to_amplitude(level)
         params = {"code": code, "rf_freq": f"{rf_freq:.6g}",
                   "rf_amp": f"{2 * amplitude:.6g}"}
         simulate(folder, "mixing", deck_text("mixing.sp", params), ["if_wave"])

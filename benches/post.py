@@ -62,7 +62,8 @@ def s11(folder):
         freq = data[:, 0]
         if freq[0] > BAND[0] * 1.0001 or freq[-1] < BAND[1] * 0.9999:
             raise meas.MeasureError("the sweep does not cover the band")
-        reflection = 20 * np.log10(np.hypot(data[:, 1], data[:, 2]))
+        inside = (freq >= BAND[0] * 0.9999) & (freq <= BAND[1] * 1.0001)
+        reflection = 20 * np.log10(np.hypot(data[inside, 1], data[inside, 2]))
         worst_by_code[code] = float(reflection.max())
     for code in CODES:
         emit(f"s11_code{code}_db", worst_by_code[code])
@@ -128,8 +129,25 @@ def noise(folder):
     emit("nf_total_est_db", 10 * math.log10(factor))
 
 
+# QUAD WITH THE LO ALONE
+
+def quad_lo(folder):
+    data = meas.read_wrdata(os.path.join(folder, "quad"), 10)
+    time, drive = data[:, 0], data[:, 1]
+    currents = np.abs(data[:, 3::2])
+    settled = time >= 20e-9
+    crossing = np.where(settled[:-1] & (np.sign(drive[:-1]) != np.sign(drive[1:])))[0]
+    if crossing.size < 10:
+        raise meas.MeasureError(f"only {crossing.size} LO crossings in the record")
+    share = drive[crossing] / (drive[crossing] - drive[crossing + 1])
+    at_crossing = currents[crossing] + (currents[crossing + 1] - currents[crossing]) * share[:, None]
+    emit("quad_crossover_min_ua", float(at_crossing.min()) * 1e6)
+    emit("quad_mean_ua", float(currents[settled].mean()) * 1e6)
+    emit("quad_peak_ua", float(currents[settled].max()) * 1e6)
+
+
 BENCHES = {"trim": trim, "s11": s11, "idd": idd, "pd": pd, "enable": enable,
-           "noise": noise}
+           "noise": noise, "quad_lo": quad_lo}
 
 
 def main(argv):

@@ -1,0 +1,337 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import conversion
+from meas import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET = 2.44e9
+
+# Stands in for ngspice. It logs its call, then runs the body that a test gives it
+# with the deck name and the deck's .param values at hand.
+FAKE_PROLOGUE = """\
+import math
+import os
+import re
+import shutil
+import sys
+
+deck_path = sys.argv[-1]
+name = os.path.basename(deck_path)[:-len(".sp")]
+with open(deck_path) as handle:
+    deck = handle.read()
+params = {}
+for line in deck.splitlines():
+    if line.startswith(".param "):
+        params.update(item.split("=", 1) for item in line.split()[1:])
+with open("ngspice_calls", "a") as handle:
+    handle.write(" ".join(sys.argv[1:]) + "\\n")
+"""
+
+
+def install_ngspice(folder, body):
+    folder.mkdir(exist_ok=True)
+    script = folder / "fake_ngspice.py"
+    script.write_text(FAKE_PROLOGUE + body)
+    launcher = folder / "ngspice"
+    launcher.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{script}" "$@"\n')
+    launcher.chmod(0o755)
+    return folder
+
+
+def write_wrdata(path, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def write_tanks(folder, resonances_ghz):
+    freq = np.linspace(2.1e9, 2.8e9, 351)
+    omega = 2 * np.pi * freq
+    inductance = 6.8e-9
+    for code, resonance in enumerate(resonances_ghz):
+        capacitance = 1 / ((2 * np.pi * resonance * 1e9) ** 2 * inductance)
+        impedance = 1 / (1e-3 + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+        write_wrdata(folder / f"tank_code{code}", [freq, impedance.real, impedance.imag])
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "corner.sp"
+    netlist = tmp_path / "cells.sp"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+# DECK_TEXT
+
+def test_deck_text_rewrites_named_params(signoff_env):
+    header, netlist = signoff_env
+    text = conversion.deck_text("mixing.sp",
+                                {"code": 6, "rf_freq": "2.444e+09", "rf_amp": "0.00632456"})
+    template = (ROOT / "benches" / "mixing.sp").read_text().splitlines()
+    lines = text.splitlines()
+
+    assert text.endswith("\n")
+    assert lines[:3] == [template[0], f".include {header}", f".include {netlist}"]
+    assert lines[3] == (".param code=6 rf_amp=0.00632456 rf_freq=2.444e+09 rf_ac=0 "
+                        "rs_noisy=1 lo_amp=0.6 lo_freq=2.442g")
+    assert lines[4:] == [line.replace("$ROOT", str(ROOT)) for line in template[2:]]
+    assert f".include {ROOT}/circuits/rxfe.sp" in lines
+    assert "$ROOT" not in text
+
+
+def test_deck_text_without_params(signoff_env):
+    header, netlist = signoff_env
+    template = (ROOT / "benches" / "trim.sp").read_text().replace("$ROOT", str(ROOT))
+    lines = template.splitlines()
+    expected = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    assert conversion.deck_text("trim.sp", {}) == "\n".join(expected) + "\n"
+
+
+@pytest.mark.parametrize("name", ["freq", "amp", "ac", "noisy", "vdd"])
+def test_deck_text_absent_param(signoff_env, name):
+    with pytest.raises(MeasureError):
+        conversion.deck_text("mixing.sp", {name: 1})
+
+
+@pytest.mark.parametrize("params_lines", [
+    ".param code=0 rf_amp=0\n.param pd_start=0 code=4\n",
+    ".param code=0 rf_amp=0 code=4\n",
+])
+def test_deck_text_param_twice(signoff_env, tmp_path, monkeypatch, params_lines):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "twice.sp").write_text(f"title\n{params_lines}.end\n")
+    monkeypatch.setattr(conversion, "ROOT", str(tmp_path))
+    assert "rf_amp=7" in conversion.deck_text("twice.sp", {"rf_amp": 7})
+    with pytest.raises(MeasureError):
+        conversion.deck_text("twice.sp", {"code": 3})
+
+
+def test_deck_text_needs_signoff_files(signoff_env, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(KeyError):
+        conversion.deck_text("trim.sp", {})
+
+
+# SIMULATE
+
+WRITE_OUTPUTS = """
+for output in ("out_a", "out_b"):
+    with open(output, "w") as handle:
+        handle.write(" 0.0 1.0\\n")
+"""
+
+
+def test_simulate_writes_deck_and_log(tmp_path, monkeypatch):
+    bin_folder = install_ngspice(tmp_path / "bin", WRITE_OUTPUTS + 'print("Note: all done")\n')
+    monkeypatch.setenv("PATH", str(bin_folder))
+    run = tmp_path / "run"
+    run.mkdir()
+
+    conversion.simulate(str(run), "bench", "title\n.end\n", ["out_a", "out_b"])
+    assert (run / "bench.sp").read_text() == "title\n.end\n"
+    assert "all done" in (run / "bench.log").read_text()
+    assert (run / "ngspice_calls").read_text() == f"-b {run / 'bench.sp'}\n"
+
+
+@pytest.mark.parametrize("body, message", [
+    (WRITE_OUTPUTS + "sys.exit(3)\n", "(3)"),
+    (WRITE_OUTPUTS + 'print("Error: no such vector vif")\n', "no such vector"),
+    (WRITE_OUTPUTS + 'print("ERROR: (internal) timestep too small", file=sys.stderr)\n',
+     "timestep"),
+    ('open("out_a", "w").write(" 0.0 1.0\\n")\n', "out_b"),
+])
+def test_simulate_fails(tmp_path, monkeypatch, body, message):
+    monkeypatch.setenv("PATH", str(install_ngspice(tmp_path / "bin", body)))
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        conversion.simulate(str(run), "bench", "title\n.end\n", ["out_a", "out_b"])
+
+
+def test_simulate_removes_old_outputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(install_ngspice(tmp_path / "bin", "")))
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "out_a").write_text(" 0.0 1.0\n")
+    with pytest.raises(MeasureError, match="out_a"):
+        conversion.simulate(str(run), "bench", "title\n.end\n", ["out_a"])
+    assert not (run / "out_a").exists()
+
+
+# MAIN
+
+TYPICAL_TANKS = [2.60, 2.55, 2.50, 2.46, 2.41, 2.37, 2.33, 2.29]
+LOW_TANKS = [2.70, 2.65, 2.60, 2.55, 2.50, 2.435, 2.39, 2.34]
+
+# The IF tone is gain times the available input amplitude, which is half the
+# EMF in rf_amp. A wrong code gets a quarter of it.
+FAKE_BENCH = """
+TANKS = {tanks!r}
+BEST_CODE = {best_code}
+GAIN = {gain}
+STOP = {stop}
+LO_FREQ = 2.442e9
+
+if name == "trim":
+    for each in os.listdir(TANKS):
+        shutil.copy(os.path.join(TANKS, each), each)
+elif name == "mixing":
+    rf_freq = float(params["rf_freq"])
+    if_freq = rf_freq - LO_FREQ
+    amplitude = GAIN * float(params["rf_amp"]) / 2
+    if int(params["code"]) != BEST_CODE:
+        amplitude /= 4
+    with open("if_wave", "w") as handle:
+        for step in range(round(STOP / 5e-12) + 1):
+            time = step * 5e-12
+            value = (amplitude * math.sin(2 * math.pi * if_freq * time + 0.3)
+                     + 0.01 * math.sin(2 * math.pi * LO_FREQ * time)
+                     + 0.002 * math.cos(2 * math.pi * rf_freq * time) + 0.004)
+            handle.write(f"{{time: .8e}}  {{value: .8e}} \\n")
+"""
+
+
+def run_conversion(tmp_path, arguments, body=None, tanks=TYPICAL_TANKS, best_code=3,
+                   gain=7.5, stop=600e-9, unset=(), simulator=True):
+    canned = tmp_path / "tanks"
+    canned.mkdir(exist_ok=True)
+    write_tanks(canned, tanks)
+    if body is None:
+        body = FAKE_BENCH.format(tanks=str(canned), best_code=best_code, gain=gain,
+                                 stop=stop)
+    bin_folder = tmp_path / "bin"
+    if simulator:
+        install_ngspice(bin_folder, body)
+    else:
+        bin_folder.mkdir()
+
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    header = tmp_path / "corner.sp"
+    netlist = tmp_path / "cells.sp"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    env = dict(os.environ, PATH=str(bin_folder), SIGNOFF_DIR=str(run),
+               SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               OPENBLAS_NUM_THREADS="1")
+    for name in unset:
+        env.pop(name)
+    result = subprocess.run([sys.executable, "benches/conversion.py", *arguments], cwd=ROOT,
+                            env=env, capture_output=True, text=True)
+    return result, run
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unexpected line {line!r}"
+        values[name] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("rf_freq, if_freq", [("2.462e9", "20e6"), ("2.444e9", "2e6")])
+def test_main_figures(tmp_path, rf_freq, if_freq):
+    result, run = run_conversion(tmp_path, [rf_freq, if_freq])
+    values = figures(result)
+    assert list(values) == ["trim_code", "trim_error_pct", "cg_db"]
+    assert values["trim_code"] == 3
+    assert values["trim_error_pct"] == pytest.approx((2.46e9 - TARGET) / TARGET * 100,
+                                                     abs=2e-4)
+    assert values["cg_db"] == pytest.approx(20 * math.log10(7.5), abs=0.05)
+
+    # the mixing deck carries the picked code, the tone and the -40 dBm EMF
+    mixing = (run / "mixing.sp").read_text().splitlines()
+    assert mixing[1:3] == [f".include {tmp_path / 'corner.sp'}",
+                           f".include {tmp_path / 'cells.sp'}"]
+    assert mixing[3].startswith(f".param code=3 rf_amp=0.00632456 rf_freq={float(rf_freq):.6g} ")
+    assert (run / "trim.sp").read_text().splitlines()[1:3] == mixing[1:3]
+    assert (run / "ngspice_calls").read_text() == (f"-b {run / 'trim.sp'}\n"
+                                                   f"-b {run / 'mixing.sp'}\n")
+
+
+def test_main_low_tank(tmp_path):
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], tanks=LOW_TANKS, best_code=5,
+                               gain=12.0)
+    values = figures(result)
+    assert values["trim_code"] == 5
+    assert values["trim_error_pct"] == pytest.approx((2.435e9 - TARGET) / TARGET * 100,
+                                                     abs=2e-4)
+    assert values["cg_db"] == pytest.approx(20 * math.log10(12.0), abs=0.05)
+
+
+@pytest.mark.parametrize("level, rf_amp", [("-30", "0.02"), ("-40", "0.00632456")])
+def test_main_level(tmp_path, level, rf_amp):
+    result, run = run_conversion(tmp_path, ["2.462e9", "20e6", level], gain=9.0)
+    assert figures(result)["cg_db"] == pytest.approx(20 * math.log10(9.0), abs=0.05)
+    assert f" rf_amp={rf_amp} " in (run / "mixing.sp").read_text()
+
+
+def test_main_other_if_is_silent(tmp_path):
+    result, _ = run_conversion(tmp_path, ["2.462e9", "2e6"])
+    assert figures(result)["cg_db"] < 0
+
+
+@pytest.mark.parametrize("failure", [
+    'if name == "mixing":\n    sys.exit(1)\n',
+    'if name == "trim":\n    print("Error: unknown subckt rxfe")\n',
+    'if name == "mixing":\n    print("error: no such vector vif")\n',
+])
+def test_main_run_fails(tmp_path, failure):
+    canned = tmp_path / "tanks"
+    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, stop=600e-9)
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], body=passing + failure)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("conversion.py: ")
+
+
+def test_main_missing_tank_file(tmp_path):
+    canned = tmp_path / "tanks"
+    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, stop=600e-9)
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"],
+                               body=passing + 'if name == "trim":\n    os.remove("tank_code7")\n')
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "tank_code7" in result.stderr
+
+
+def test_main_short_if_record(tmp_path):
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], stop=400e-9)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_main_without_signoff_env(tmp_path, unset):
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], unset=[unset])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert unset in result.stderr
+
+
+def test_main_without_simulator(tmp_path):
+    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], simulator=False)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [[], ["2.462e9"], ["2.462e9", "20e6", "-40", "5"]])
+def test_main_wrong_arguments(tmp_path, arguments):
+    result, _ = run_conversion(tmp_path, arguments)
+    assert result.returncode == 2
+    assert result.stdout == ""

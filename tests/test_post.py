@@ -1,0 +1,368 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+LO_FREQ = 2.442e9
+TARGET = 2.44e9
+
+
+def run_post(folder, *arguments):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "benches/post.py", *arguments], cwd=ROOT,
+                          env=env, capture_output=True, text=True)
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    values = {}
+    for line in run.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unexpected line {line!r}"
+        assert name not in values, f"{name} printed twice"
+        values[name] = float(value)
+    return values
+
+
+def failed(run):
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout == ""
+    assert run.stderr.startswith("post.py ")
+    return run.stderr
+
+
+# WRDATA LAYOUT
+
+def write_wrdata(path, columns):
+    """One line per point, every value as ngspice prints it."""
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def write_sweep(path, freq, values):
+    values = np.asarray(values, dtype=complex)
+    write_wrdata(path, [freq, values.real, values.imag])
+
+
+def write_record(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    write_wrdata(path, columns)
+
+
+# TRIM
+
+TANK_SWEEP = np.linspace(2.1e9, 2.8e9, 351)
+TANK_L = 6.8e-9
+TANK_R = 1.0e3
+
+
+def tank_impedance(freq, resonance):
+    omega = 2 * np.pi * freq
+    capacitance = 1 / ((2 * np.pi * resonance) ** 2 * TANK_L)
+    return 1 / (1 / TANK_R + 1 / (1j * omega * TANK_L) + 1j * omega * capacitance)
+
+
+def write_tanks(folder, resonances_ghz):
+    for code, resonance in enumerate(resonances_ghz):
+        write_sweep(folder / f"tank_code{code}", TANK_SWEEP,
+                    tank_impedance(TANK_SWEEP, resonance * 1e9))
+
+
+TYPICAL_TANKS = [2.60, 2.55, 2.50, 2.46, 2.41, 2.37, 2.33, 2.29]
+LOW_TANKS = [2.70, 2.65, 2.60, 2.55, 2.50, 2.435, 2.39, 2.34]
+
+
+@pytest.mark.parametrize("resonances, code", [(TYPICAL_TANKS, 3), (LOW_TANKS, 5)])
+def test_trim_picks_nearest_code(tmp_path, resonances, code):
+    write_tanks(tmp_path, resonances)
+    values = figures(run_post(tmp_path, "trim"))
+
+    expected = {f"res_code{each}_ghz": resonance for each, resonance in enumerate(resonances)}
+    expected["trim_code"] = code
+    expected["res_error_pct"] = abs(resonances[code] * 1e9 - TARGET) / TARGET * 100
+    expected["untrimmed_error_pct"] = abs(resonances[4] * 1e9 - TARGET) / TARGET * 100
+    assert values.keys() == expected.keys()
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-5, abs=1e-4), name
+
+
+def test_trim_known_errors(tmp_path):
+    write_tanks(tmp_path, TYPICAL_TANKS)
+    values = figures(run_post(tmp_path, "trim"))
+
+    # 2.46 GHz after trim, 2.41 GHz at code 4
+    assert values["res_error_pct"] == pytest.approx(0.8197, abs=2e-4)
+    assert values["untrimmed_error_pct"] == pytest.approx(1.2295, abs=2e-4)
+
+
+def test_trim_missing_code(tmp_path):
+    write_tanks(tmp_path, TYPICAL_TANKS)
+    (tmp_path / "tank_code6").unlink()
+    assert "tank_code6" in failed(run_post(tmp_path, "trim"))
+
+
+def test_trim_garbled_code(tmp_path):
+    write_tanks(tmp_path, TYPICAL_TANKS)
+    impedance = tank_impedance(TANK_SWEEP, 2.41e9)
+    write_wrdata(tmp_path / "tank_code4", [TANK_SWEEP, impedance.real])
+    assert "tank_code4" in failed(run_post(tmp_path, "trim"))
+
+
+def test_trim_resonance_outside_sweep(tmp_path):
+    write_tanks(tmp_path, TYPICAL_TANKS[:7] + [2.05])
+    failed(run_post(tmp_path, "trim"))
+
+
+# INPUT MATCH
+
+BAND_SWEEP = np.linspace(2.40e9, 2.48e9, 41)
+
+
+def reflection(freq, worst_db, peak_freq, turns):
+    """Reflection whose magnitude peaks at worst_db at a sweep point, with its phase turning."""
+    level_db = worst_db - 6.0 * ((freq - peak_freq) / 80e6) ** 2
+    phase = 2 * np.pi * turns * (freq - freq[0]) / (freq[-1] - freq[0])
+    return 10 ** (level_db / 20) * np.exp(1j * phase)
+
+
+def write_match(folder, worst_db, sweep=BAND_SWEEP):
+    for code, value in enumerate(worst_db):
+        peak = sweep[(7 * code) % len(sweep)]
+        write_sweep(folder / f"s11_code{code}", sweep,
+                    reflection(sweep, value, peak, 0.6 + 0.1 * code))
+
+
+MATCH_WORST_FIRST = [-8.7, -14.2, -12.9, -11.5, -10.8, -11.9, -13.1, -12.4]
+
+
+@pytest.mark.parametrize("worst_db, code", [(MATCH_WORST_FIRST, 0),
+                                            (MATCH_WORST_FIRST[::-1], 7)])
+def test_s11_worst_code(tmp_path, worst_db, code):
+    write_match(tmp_path, worst_db)
+    values = figures(run_post(tmp_path, "s11"))
+
+    expected = {f"s11_code{each}_db": value for each, value in enumerate(worst_db)}
+    expected["s11_worst_code"] = code
+    expected["s11_max_db"] = -8.7
+    assert values.keys() == expected.keys()
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=1e-4), name
+
+
+@pytest.mark.parametrize("start, stop", [(2.41e9, 2.48e9), (2.40e9, 2.47e9)])
+def test_s11_sweep_short_of_band(tmp_path, start, stop):
+    write_match(tmp_path, MATCH_WORST_FIRST)
+    short = np.linspace(start, stop, 41)
+    write_sweep(tmp_path / "s11_code5", short, reflection(short, -11.9, short[3], 0.5))
+    assert "band" in failed(run_post(tmp_path, "s11"))
+
+
+def test_s11_missing_code(tmp_path):
+    write_match(tmp_path, MATCH_WORST_FIRST)
+    (tmp_path / "s11_code0").unlink()
+    assert "s11_code0" in failed(run_post(tmp_path, "s11"))
+
+
+# SUPPLY
+
+SUPPLY_TIME = np.linspace(0, 210e-9, 42001)
+
+
+def supply_current(mean, ripple, start_up):
+    """Mean plus LO-rate ripple, with a start-up tail that is gone by 100 ns."""
+    phase = 2 * np.pi * LO_FREQ * SUPPLY_TIME
+    return (mean + ripple * np.sin(phase + 2.0) + 0.3 * ripple * np.cos(2 * phase)
+            + start_up * np.exp(-SUPPLY_TIME / 4e-9))
+
+
+def test_idd_mean(tmp_path):
+    write_record(tmp_path / "supply", SUPPLY_TIME, supply_current(1.83e-3, 0.9e-3, 6e-3))
+    assert figures(run_post(tmp_path, "idd")) == {"idd_ma": pytest.approx(1.83, rel=1e-4)}
+
+
+def test_pd_mean(tmp_path):
+    write_record(tmp_path / "supply", SUPPLY_TIME, supply_current(0.74e-6, 0.5e-6, 40e-6))
+    assert figures(run_post(tmp_path, "pd")) == {"ipd_ua": pytest.approx(0.74, rel=1e-4)}
+
+
+@pytest.mark.parametrize("bench", ["idd", "pd"])
+def test_supply_garbled(tmp_path, bench):
+    current = supply_current(1.83e-3, 0.9e-3, 0)
+    write_wrdata(tmp_path / "supply", [SUPPLY_TIME, current, SUPPLY_TIME])
+    failed(run_post(tmp_path, bench))
+
+
+@pytest.mark.parametrize("bench", ["idd", "pd"])
+def test_supply_record_too_short(tmp_path, bench):
+    inside = SUPPLY_TIME <= 180e-9
+    current = supply_current(1.83e-3, 0.9e-3, 0)
+    write_record(tmp_path / "supply", SUPPLY_TIME[inside], current[inside])
+    failed(run_post(tmp_path, bench))
+
+
+@pytest.mark.parametrize("bench", ["idd", "pd"])
+def test_supply_missing(tmp_path, bench):
+    assert "supply" in failed(run_post(tmp_path, bench))
+
+
+# ENABLE
+
+EDGE = 100e-9
+ENABLE_TIME = np.linspace(0, 3.1e-6, 1551)
+
+
+def first_order(time, before, after, tau):
+    elapsed = np.clip(time - EDGE, 0, None)
+    return after + (before - after) * np.exp(-elapsed / tau)
+
+
+def final_mean(before, after, tau, window=0.5e-6):
+    """Mean of first_order over the last window of the record."""
+    stop = ENABLE_TIME[-1] - EDGE
+    start = stop - window
+    decay = tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / window
+    return after + (before - after) * decay
+
+
+def test_enable_settling_and_gate(tmp_path):
+    before, after, tau = 0.9e-6, 1.85e-3, 0.28e-6
+    gate_before, gate_after, gate_tau = 0.0, 0.62, 0.35e-6
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, before, after, tau),
+                 first_order(ENABLE_TIME, gate_before, gate_after, gate_tau))
+    values = figures(run_post(tmp_path, "enable"))
+
+    # last exit from 2% below the final mean, then the gate 1.2 us after the edge
+    final = final_mean(before, after, tau)
+    settle = tau * math.log((after - before) / (after - 0.98 * final))
+    gate = gate_after + (gate_before - gate_after) * math.exp(-1.2e-6 / gate_tau)
+    gate_error = gate - final_mean(gate_before, gate_after, gate_tau)
+    assert settle == pytest.approx(tau * math.log(50), rel=0.01)
+    assert gate_error == pytest.approx(-20.0e-3, rel=0.02)
+    assert values == {"settle_us": pytest.approx(settle * 1e6, rel=1e-4),
+                      "m1_gate_error_mv": pytest.approx(gate_error * 1e3, rel=1e-3)}
+
+
+def test_enable_falling_current(tmp_path):
+    # current that overshoots at enable and decays to its final value from above
+    before, after, tau = 4.0e-3, 1.85e-3, 0.2e-6
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, before, after, tau),
+                 first_order(ENABLE_TIME, 0.0, 0.62, 0.35e-6))
+    values = figures(run_post(tmp_path, "enable"))
+
+    final = final_mean(before, after, tau)
+    settle = tau * math.log((before - after) / (1.02 * final - after))
+    assert values["settle_us"] == pytest.approx(settle * 1e6, rel=1e-4)
+
+
+def test_enable_not_settled(tmp_path):
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, 0.9e-6, 1.85e-3, 2e-6),
+                 first_order(ENABLE_TIME, 0.0, 0.62, 0.35e-6))
+    assert "not settled" in failed(run_post(tmp_path, "enable"))
+
+
+def test_enable_without_gate(tmp_path):
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, 0.9e-6, 1.85e-3, 0.28e-6))
+    failed(run_post(tmp_path, "enable"))
+
+
+# NOISE
+
+EMF = 2 * math.sqrt(2 * 1e-7 * 50)
+SOURCE_PSD = 4 * BOLTZMANN * 290.0 * 50.0
+
+
+def write_noise(folder, nf_db, if_share, gain=3.0 - 4.0j, if_amplitude=0.05):
+    """Noise files for a known NF, with the IF stage adding if_share to the noise factor."""
+    gain_sq = abs(gain) ** 2
+    rf_density = math.sqrt((10 ** (nf_db / 10) - 1) * SOURCE_PSD * gain_sq)
+    conversion_sq = (if_amplitude / EMF) ** 2
+    if_density = math.sqrt(if_share * SOURCE_PSD * conversion_sq)
+
+    write_wrdata(folder / "rf_noise", [[LO_FREQ], [rf_density]])
+    write_sweep(folder / "rf_gain", np.array([LO_FREQ]), [gain])
+    write_wrdata(folder / "if_noise", [[2e6], [if_density]])
+
+    # tone settling in over the first 50 ns, with DC and LO feedthrough
+    time = np.linspace(0, 150e-9, 30001)
+    envelope = 1 - np.exp(-time / 5e-9)
+    wave = (if_amplitude * envelope * np.sin(2 * np.pi * 20e6 * time + 1.1) + 0.012
+            + 0.004 * np.sin(2 * np.pi * LO_FREQ * time))
+    write_record(folder / "if_wave", time, wave)
+
+
+def test_noise_figures(tmp_path):
+    write_noise(tmp_path, 3.0, 2.0)
+    values = figures(run_post(tmp_path, "noise"))
+    total = 10 * math.log10(10 ** 0.3 + 2.0)
+    assert total == pytest.approx(6.015, abs=1e-3)
+    assert values == {"nf_db": pytest.approx(3.0, abs=2e-3),
+                      "nf_total_est_db": pytest.approx(total, abs=2e-3)}
+
+
+def test_noise_small_if_share(tmp_path):
+    write_noise(tmp_path, 4.5, 0.1, gain=0.8 + 2.5j, if_amplitude=0.02)
+    values = figures(run_post(tmp_path, "noise"))
+    assert values["nf_db"] == pytest.approx(4.5, abs=2e-3)
+    assert values["nf_total_est_db"] == pytest.approx(
+        10 * math.log10(10 ** 0.45 + 0.1), abs=2e-3)
+
+
+@pytest.mark.parametrize("name", ["rf_noise", "rf_gain", "if_noise", "if_wave"])
+def test_noise_missing_file(tmp_path, name):
+    write_noise(tmp_path, 3.0, 2.0)
+    (tmp_path / name).unlink()
+    assert name in failed(run_post(tmp_path, "noise"))
+
+
+def test_noise_gain_not_complex(tmp_path):
+    write_noise(tmp_path, 3.0, 2.0)
+    write_wrdata(tmp_path / "rf_gain", [[LO_FREQ], [5.0]])
+    assert "rf_gain" in failed(run_post(tmp_path, "noise"))
+
+
+def test_noise_wave_too_short(tmp_path):
+    write_noise(tmp_path, 3.0, 2.0)
+    time = np.linspace(0, 120e-9, 24001)
+    write_record(tmp_path / "if_wave", time, 0.05 * np.sin(2 * np.pi * 20e6 * time))
+    failed(run_post(tmp_path, "noise"))
+
+
+# ARGUMENTS AND RUN FOLDER
+
+@pytest.mark.parametrize("arguments", [(), ("gain",), ("trim", "s11")])
+def test_wrong_argument(tmp_path, arguments):
+    run = run_post(tmp_path, *arguments)
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert "usage" in run.stderr
+
+
+def test_no_run_folder():
+    run = run_post(None, "idd")
+    assert run.returncode == 1
+    assert "SIGNOFF_DIR" in run.stderr
+
+
+def test_run_folder_absent(tmp_path):
+    run = run_post(tmp_path / "absent", "idd")
+    assert run.returncode == 1
+    assert "SIGNOFF_DIR" in run.stderr
