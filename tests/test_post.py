@@ -366,3 +366,34 @@ def test_run_folder_absent(tmp_path):
     run = run_post(tmp_path / "absent", "idd")
     assert run.returncode == 1
     assert "SIGNOFF_DIR" in run.stderr
+
+
+# QUAD WITH THE LO ALONE
+
+def write_quad(folder, floor_p, floor_n):
+    """Two pairs whose currents dip to known floors where the LO drive crosses zero."""
+    time = np.linspace(0, 60e-9, 60001)
+    drive = 1.2 * np.sin(2 * np.pi * LO_FREQ * time)
+    dip = np.abs(np.sin(2 * np.pi * LO_FREQ * time))
+    pair_p = floor_p + 400e-6 * dip
+    pair_n = floor_n + 400e-6 * dip
+    write_record(folder / "quad", time, drive, -pair_p, -pair_p, -pair_n, -pair_n)
+
+
+@pytest.mark.parametrize("floor_p, floor_n", [(30e-6, 80e-6), (80e-6, 30e-6)])
+def test_quad_lo_lowest_crossing_current(tmp_path, floor_p, floor_n):
+    write_quad(tmp_path, floor_p, floor_n)
+    values = figures(run_post(tmp_path, "quad_lo"))
+    assert values["quad_crossover_min_ua"] == pytest.approx(30.0, abs=0.5)
+    assert values["quad_peak_ua"] == pytest.approx(480.0, abs=1.0)
+
+
+def test_quad_lo_too_few_crossings(tmp_path):
+    time = np.linspace(0, 60e-9, 601)
+    drive = 0.3 + 0 * time
+    write_record(tmp_path / "quad", time, drive, drive, drive, drive, drive)
+    failed(run_post(tmp_path, "quad_lo"))
+
+
+def test_quad_lo_missing(tmp_path):
+    failed(run_post(tmp_path, "quad_lo"))
