@@ -1,6 +1,6 @@
-* Common testbench around rxfe. The including deck sets the parameters
-* code, rf_amp, rf_freq, rf_ac, rs_noisy, lo_amp, lo_freq, pd_start,
-* pd_end and pd_time.
+* Common testbench around rxfe. The including deck places the DUT and sets
+* the parameters code, rf_amp, rf_freq, rf_ac, rs_noisy, lo_amp, lo_freq,
+* pd_start, pd_end and pd_time.
 
 * SUPPLY
 * Separate ammeters on vdd and iref, so the supply figure counts the
@@ -8,9 +8,6 @@
 vsupply vdd 0 {vdd}
 vmeas_vdd vdd vdd_pin 0
 vmeas_iref iref_src iref 0
-
-* DUT
-xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
 
 * RF SOURCE
 vrf rf_src 0 dc 0 ac {rf_ac} sin(0 {rf_amp} {rf_freq})

@@ -4,6 +4,8 @@ rxfe supply current, LO running, no RF
 .include $ROOT/circuits/rxfe.sp
 .include $ROOT/benches/harness.sp
 
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
 .control
 set num_threads=1
 save i(vmeas_vdd) i(vmeas_iref)

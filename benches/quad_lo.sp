@@ -4,6 +4,8 @@ rxfe quad currents with the LO alone
 .include $ROOT/circuits/rxfe.sp
 .include $ROOT/benches/harness.sp
 
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
 .control
 set num_threads=1
 save v(xdut.xfrontend.xcore.gq_p) v(xdut.xfrontend.xcore.gq_n)

@@ -4,6 +4,8 @@ rxfe input match at every trim code
 .include $ROOT/circuits/rxfe.sp
 .include $ROOT/benches/harness.sp
 
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
 .control
 set num_threads=1
 foreach code 0 1 2 3 4 5 6 7

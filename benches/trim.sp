@@ -4,6 +4,8 @@ rxfe load-tank resonance at every trim code
 .include $ROOT/circuits/rxfe.sp
 .include $ROOT/benches/harness.sp
 
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
 * Differential test current across the two ends of T1.
 itank xdut.xfrontend.t1_b xdut.xfrontend.t1_a dc 0 ac 1
 

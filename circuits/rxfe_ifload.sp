@@ -1,0 +1,39 @@
+.subckt rxfe_ifload if_p if_n sense cm_in vref vb_n pd vdd vss
+
+* LOAD RESISTORS
+* 500 ohm at typical; 2.85 um wide so the contact heads stay a small share
+xr_p if_p sense vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr_n sense if_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+
+* SINKS
+* 200 uA at a VGS near 0.92 V at every corner, which keeps the reference-side
+* input device saturated at ff_hot; VDSAT at most 0.33 V, ro about 76 kohm
+xm_sink_p if_p gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm_sink_n if_n gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* CMFB AMPLIFIER
+* gm/Id near 22 at 10 uA; wide so VGS stays below 0.59 V and the tail keeps 0.23 V at ss_cold
+xm_in_cm mirror cm_in tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm_in_ref gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* lvt for a VSG under 0.95 V at ss_cold; short and narrow to keep the mirror pole far out
+xm_load_cm mirror mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_load_ref gate mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two copies of the bias reference unit, 10 uA each
+xm_tail_1 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tail_2 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MILLER CAPACITORS
+* 0.98 pF each at typical, for 72 degrees with 2 pF from each IF pin to vss
+xc_p if_p gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_n if_n gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* POWER-DOWN
+* The header must open the load too. With the output pulled low, the
+* reference-side input device conducts backwards, and the sense side then
+* draws current through the diode into the pull-down (0.24 mA at typical).
+* Header at 60 mV drop; 0.5 um long to hold its leakage at ff_hot to tens of pA.
+xm_pd_header supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* minimum size, as it only holds the gate node
+xm_pd gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends rxfe_ifload
