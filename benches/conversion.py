@@ -1,6 +1,7 @@
 """Conversion gain after the trim search, as one signoff command bench.
 
 Usage: conversion.py RF_FREQ_HZ IF_FREQ_HZ [LEVEL_DBM]
+       conversion.py noise      (noise figure at the trimmed code)
 """
 
 import math
@@ -58,7 +59,29 @@ def simulate(folder, name, text, outputs):
         raise meas.MeasureError(f"{name}: no output {', '.join(missing)}")
 
 
+def trim_search(folder):
+    simulate(folder, "trim", deck_text("trim.sp", {}),
+             [f"tank_code{code}" for code in post.CODES])
+    resonances = post.tank_resonances(folder)
+    return meas.pick_code(resonances, post.TANK_TARGET)
+
+
+def noise(folder):
+    code, error = trim_search(folder)
+    simulate(folder, "noise", deck_text("noise.sp", {"code": code}),
+             ["rf_noise", "rf_gain", "if_noise", "if_wave"])
+    post.emit("trim_code", code)
+    post.noise(folder)
+    return 0
+
+
 def main(argv):
+    if argv[1:] == ["noise"]:
+        try:
+            return noise(post.run_folder())
+        except (meas.MeasureError, OSError, KeyError) as error:
+            print(f"conversion.py: {error}", file=sys.stderr)
+            return 1
     if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
@@ -66,12 +89,7 @@ def main(argv):
     level = float(argv[3]) if len(argv) == 4 else DEFAULT_LEVEL_DBM
     try:
         folder = post.run_folder()
-
-        # TRIM SEARCH
-        simulate(folder, "trim", deck_text("trim.sp", {}),
-                 [f"tank_code{code}" for code in post.CODES])
-        resonances = post.tank_resonances(folder)
-        code, error = meas.pick_code(resonances, post.TANK_TARGET)
+        code, error = trim_search(folder)
 
         # MIXING
         amplitude = meas.dbm_to_amplitude(level)

@@ -335,3 +335,52 @@ def test_main_wrong_arguments(tmp_path, arguments):
     result, _ = run_conversion(tmp_path, arguments)
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+# NOISE AT THE TRIMMED CODE
+
+# The noise files are canned for NF = 3 dB and an IF share of 0.5 at the best
+# code, and for a 3 dB worse figure at any other code.
+FAKE_NOISE = """
+TANKS = {tanks!r}
+BEST_CODE = {best_code}
+SOURCE_PSD = 4 * 1.380649e-23 * 290.0 * 50.0
+EMF = 2 * math.sqrt(2 * 50.0 * 1e-7)
+
+if name == "trim":
+    for each in os.listdir(TANKS):
+        shutil.copy(os.path.join(TANKS, each), each)
+elif name == "noise":
+    factor = 10 ** 0.3 if int(params["code"]) == BEST_CODE else 10 ** 0.6
+    gain = 12.0
+    with open("rf_noise", "w") as handle:
+        handle.write(f"2.442e9 {{math.sqrt((factor - 1) * SOURCE_PSD * gain ** 2): .8e}}\\n")
+    with open("rf_gain", "w") as handle:
+        handle.write(f"2.442e9 {{gain: .8e}} 0.0\\n")
+    amplitude = 0.04
+    with open("if_noise", "w") as handle:
+        handle.write(f"2e6 {{math.sqrt(0.5 * SOURCE_PSD * (amplitude / EMF) ** 2): .8e}}\\n")
+    with open("if_wave", "w") as handle:
+        for step in range(30001):
+            time = step * 5e-12
+            value = amplitude * math.sin(2 * math.pi * 20e6 * time)
+            handle.write(f"{{time: .8e}}  {{value: .8e}} \\n")
+"""
+
+
+@pytest.mark.parametrize("tanks, best_code", [(TYPICAL_TANKS, 3), (LOW_TANKS, 5)])
+def test_noise_at_trimmed_code(tmp_path, tanks, best_code):
+    body = FAKE_NOISE.format(tanks=str(tmp_path / "tanks"), best_code=best_code)
+    result, run = run_conversion(tmp_path, ["noise"], body=body, tanks=tanks)
+    values = figures(result)
+    assert values["trim_code"] == best_code
+    assert values["nf_db"] == pytest.approx(3.0, abs=2e-3)
+    assert values["nf_total_est_db"] == pytest.approx(10 * math.log10(10 ** 0.3 + 0.5), abs=2e-3)
+
+
+def test_noise_run_fails(tmp_path):
+    body = FAKE_NOISE.format(tanks=str(tmp_path / "tanks"), best_code=3)
+    body += '\nif name == "noise":\n    os.remove("if_noise")\n'
+    result, run = run_conversion(tmp_path, ["noise"], body=body)
+    assert result.returncode == 1
+    assert result.stdout == ""
