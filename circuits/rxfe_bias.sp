@@ -8,16 +8,16 @@ xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * The series switch is a PMOS with its well on iref, so its drive is V(iref) itself. An NMOS
 * switch would see only vdd - vb_n with body effect, too little to pass 10 uA at ss_cold.
 xsw vb_n pd iref iref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.6 V of headroom left at ss_cold, long for low leakage
-xnd vb_n vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference unit, 10 uA
+xnd vb_n vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ reference unit, 10 uA
 xnpd vb_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 
 * PMOS REFERENCE
 * The cascode takes its gate from vb_lo, so the reference drain sits at the quad source level and
 * the reference unit sees the same VSD as M5 and M6.
-xpref pda vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PMOS unit, 20 uA
+xpref pda vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
 xpcas vb_p vb_lo pda vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58   $ quad density plus 25% to offset its lower VSD
-xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS unit
-xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS unit
+xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
+xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 
 * REPLICA BRANCH SOURCE
@@ -25,27 +25,32 @@ xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 * irep units have their own reference held at the irep voltage. xrsh copies V(irep) minus one
 * VSG onto the gate of xrcas, which puts the drain of xrref back at V(irep). The 1.6 uA that
 * xrsh draws comes out of the replica current.
-xrref rda vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PMOS unit, 20 uA
+xrref rda vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
 xrcas vb_r rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ weak inversion, saturated at 0.2 V
-xnr1 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS unit
-xnr2 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS unit
+xnr1 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
+xnr2 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xrpu vb_r pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 xrsh rsh rsh irep vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78   $ xrcas density at 1.6 uA
-xns1 rsh vb_n ns1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ five NMOS units in series, 1.6 uA
-xns2 ns1 vb_n ns2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns3 ns2 vb_n ns3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns4 ns3 vb_n ns4 vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep1 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five PMOS units, 100 uA
-xrep2 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep3 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep4 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep5 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns1 rsh vb_n ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five NMOS units in series, 1.6 uA
+xns2 ns1 vb_n ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 ns2 vb_n ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 ns3 vb_n ns4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep1 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ten PMOS units, 200 uA
+xrep2 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep3 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep4 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep5 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep6 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep7 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep8 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep9 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep10 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * QUAD GATE BIAS REPLICA
 xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=30   $ 30 k, 0.3 V at 10 uA
 xplo vb_lo vb_lo losrc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a tenth of a quad device
-xnlo vb_lo vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NMOS unit
+xnlo vb_lo vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xclo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, slewed from vdd by 10 uA at enable
 xlpu vb_lo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the quad off in power-down
 

@@ -6,12 +6,12 @@
 * LNA INPUT
 xcin lna_in g1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ 3.3 pF DC block, 20 ohm at 2.44 GHz
 xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6                $ C', sets input Q near 1.4 with LG of 8 nH
-xcn t1_b g1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9               $ Cn, equal to Cgd of M1 at the operating point
+xcn t1_b g1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ Cn, equal to Cgd of M1 at the operating point
 xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 37 kohm, gate bias noise well below 50 ohm source
 
-* M1, 1.6 mA: lvt and 320 um keep VGS low enough for the stack at 1.62 V
-xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32
-+ ad=48.14 as=49.59 pd=329.28 ps=342.16
+* M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V
+xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28
++ ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 * LOAD TANK T1
 xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95        $ fixed part, plates over 10 um keep the edge term small
@@ -32,19 +32,20 @@ xbit2 t1_a t1_b trim2 vdd vss rxfe_trim_bit2
 * Deep n-well devices with the p-well on X (t1_c), so the body terminal is X.
 xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 19 kohm, gate bias behind Csh
 xrg4 vb_gm g4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16   $ 0.8 mA, gm near 14 mS
-+ ad=13.92 as=15.66 pd=100.64 ps=113.28
-xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16
-+ ad=13.92 as=15.66 pd=100.64 ps=113.28
+xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14   $ 0.7 mA, gm near 12 mS
++ ad=12.18 as=13.92 pd=88.06 ps=100.64
+xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14
++ ad=12.18 as=13.92 pd=88.06 ps=100.64
 xcbyp t1_c vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ Cbyp, holds X at RF ground
 
 * REPLICA BRANCH
-* One sixteenth of M1 under one eighth of M3 at equal current density, so
-* V(X) follows VGS of M1. 20 um of M1 width keeps sigma(I)/I under 5 %.
-xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
+* One seventh of M1 under two sevenths of M3 at equal current density, so
+* V(X) follows VGS of M1. The kit's mismatch model gives sigma(I)/I near
+* 7.5 % for 20 um of replica width at this gm/Id, so it is 40 um at 0.2 mA.
+xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcrep vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ holds vb_gm against the gate-bias ripple
 xrep_in irep vb_gm vss sky130_fd_pr__res_high_po w=2 l=0.5       $ short poly link, keeps irep off the RF node
 xmpd_gm vb_gm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -58,10 +59,10 @@ xcc_p t2_a qs_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 3
 xcc_n t2_b qs_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * QUAD CURRENT SOURCES M5, M6
-xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10   $ ten bias units, 200 uA
-+ ad=5.8 as=6.96 pd=44.64 ps=53.56
-xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10
-+ ad=5.8 as=6.96 pd=44.64 ps=53.56
+xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10   $ ten bias units, 200 uA
++ ad=11.6 as=13.92 pd=82.9 ps=99.48
+xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
++ ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * SWITCHING QUAD
 * Wide devices so the on switch presents about 200 ohm to Cc and takes most

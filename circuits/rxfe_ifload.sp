@@ -19,8 +19,8 @@ xm_in_ref gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as
 xm_load_cm mirror mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_load_ref gate mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two copies of the bias reference unit, 10 uA each
-xm_tail_1 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_tail_2 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_tail_1 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_tail_2 tail vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER CAPACITORS
 * 0.98 pF each at typical, for 72 degrees with 2 pF from each IF pin to vss
@@ -32,7 +32,7 @@ xc_n if_n gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * reference-side input device conducts backwards, and the sense side then
 * draws current through the diode into the pull-down (0.24 mA at typical).
 * Header at 60 mV drop; 0.5 um long to hold its leakage at ff_hot to tens of pA.
-xm_pd_header supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_pd_header supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum size, as it only holds the gate node
 xm_pd gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

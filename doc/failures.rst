@@ -1,0 +1,107 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause
+and the fix. Figures are from the schematic.
+
+Core
+----
+
+Stack out of headroom with regular-threshold devices
+   With nfet_01v8 for M1 and M3 at the budget's sizes, the replica top node
+   vb_gm sat at 1.52 V at tt and would have passed vdd at ss_cold with
+   1.62 V. The VGS of both devices was 0.1 V above the plan's estimate. M1
+   and M3, M4 are now nfet_01v8_lvt, and wider (320 um and 96 um), which
+   puts vb_gm at 1.27 V at tt and 1.43 V at ss_cold. This departs from the
+   budget's 21 mS and 9 mS: gm is now about 30 mS and 14 mS, and the
+   input capacitance budget is kept by a smaller C'.
+
+Load tank far above 2.44 GHz
+   The first cut resonated at 2.76 GHz at code 4, because the drain and
+   divider loads on T1 were smaller than estimated. CT1 grew from 10 um to
+   12.95 um plates, which put the typical resonance between codes 3 and 4.
+
+Input match centred at 2.32 GHz
+   C' was sized before the 200 fF pad and the Cn path were counted. It
+   went from 11 um to 9.6 um plates.
+
+Quad too narrow for the RF current
+   With 10 um quad devices the conversion gain was 17 dB at tt. The on
+   switch presented about 900 ohm to Cc, so most of the RF current of M3
+   and M4 stayed in T2. The quad devices are now 40 um wide with 1.9 pF LO
+   coupling capacitors, which gave 20.4 dB. A larger Cint then raised the
+   gain to 22 dB.
+
+T2 detuned by the wider quad
+   The larger quad source capacitance moved the T2 peak to 2.37 GHz. CT2
+   went from 9 um to 8.6 um plates.
+
+Quad conducts in pulses (open)
+   Cc ties each quad source node to the common-mode impedance of T2, which
+   is a few ohms at twice the LO frequency. The source node therefore
+   cannot follow the LO, the on device takes its current in pulses near
+   each LO peak, and both devices of a pair are nearly off at the crossing
+   (1.6 uA at tt). A replica for vb_lo cannot restore conduction at the
+   crossing, because the mean current of the pair is fixed by M5 and M6.
+   The conversion gain still meets its row. The fix (a source node that is
+   free at twice the LO frequency) is left for the corner work.
+
+Noise figure over its limit at ss_hot
+   The noise bench first ran at the untrimmed code 4, where the tank sits
+   6 % low at ss_hot and the gain to M3 and M4 drops, and read 5.84 dB. The
+   bench now runs the trim search first, as the product does, and reads
+   4.70 dB there.
+
+IF load and CMFB
+----------------
+
+Compensation too small for the grounded load
+   0.46 pF Miller capacitors gave 58 degrees at tt with 2 pF from each pin
+   to vss, while the differential load alone showed 75 degrees. The
+   grounded load puts the second pole near 80 MHz. The capacitors are now
+   0.98 pF each.
+
+Current in power-down through the amplifier
+   With the sink gate pulled to vss, the input pair conducted backwards and
+   drew 0.24 mA through the diode-connected load. A PMOS header on the load,
+   gated by pd, cuts the path. At L = 0.15 um the header leaked 64 nA at
+   ff_hot, so it is 0.5 um long.
+
+Swapped inputs not scored as zero
+   With the inputs swapped the loop latched at four corners and showed no
+   unity crossing, so the first loop-gain script failed with an error
+   instead of printing 0. The sign, gain and sense checks now come first.
+
+Slow IF common-mode start-up
+   The IF pins sit near vdd in power-down, so the 20 uA tail must move
+   about 3.5 pC through the Miller capacitors at enable (0.13 to 0.19 us).
+   Pulling the IF pins low in power-down was faster but opened a leakage
+   path through the quad sources, so it was not kept.
+
+Bias
+----
+
+NMOS iref switch starved iref at ss_cold
+   It passed 8.5 uA with 0.21 V left for the chip's mirror. The switch is a
+   pfet_01v8_lvt with its gate on pd, which leaves 0.64 V.
+
+Plain mirror for irep out of saturation
+   At ss_cold the replica top leaves 0.19 V across the irep devices, and a
+   plain mirror of the fixed unit gave 66 % of its current. irep now has
+   its own reference whose drain is held at V(irep) by a cascode and a
+   level-shift copy.
+
+Plain diode for vb_p
+   The quad sources got 169 uA at tt because the diode sat at 0.70 V of VSD
+   against 0.32 V on M5 and M6. A cascode gated from vb_lo now holds the
+   reference drain at the quad source level.
+
+Integration noise in a settling figure
+   With trapezoidal integration the irep current alternated by 1 % from
+   step to step, a settling measure failed and kept an old value. The
+   block bench uses Gear integration and clears each figure before it is
+   measured.
+
+vb_lo decoupling too slow
+   1.8 pF on vb_lo gave 0.149 us at ss_hot, because the 10 uA sink slews it
+   from vdd at enable. It is 1 pF now.
