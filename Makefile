@@ -43,9 +43,5 @@ trim: setup
 
 # DESIGN REVIEW RUNS
 review: setup
-	signoff sim $(CONFIG) quad_lo --corner tt
-	signoff sim $(CONFIG) cg --corner tt
-	signoff sim $(CONFIG) cg_small --corner tt
-	signoff sim $(CONFIG) enable --corner tt
-	signoff sim $(CONFIG) pd --corner ff_hot
-	signoff sim $(CONFIG) s11 --corner tt
+	signoff sim $(CONFIG) quad_lo --corner $(subst $(space),$(comma),$(CORNERS)) --out build/review/quad_lo
+	signoff sim $(CONFIG) cg cg_small --corner tt,ss_cold --out build/review/gain

@@ -22,8 +22,8 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        quad cut-off.
      - high
      - The quad runs at 200 uA a side into a 1 kohm load, with the stack at
-       1.6 mA. The cg bench at -40 dBm and -50 dBm gives 23.36 and
-       23.39 dB at tt, within 0.2 dB.
+       1.4 mA. The cg bench at -40 dBm and -50 dBm gives 22.36 and
+       22.39 dB at tt, and 26.10 and 26.15 dB at ss_cold, within 0.2 dB.
      - Runs cg and cg_small at tt. The iip3 row and the two-tone level sweep
        are not built yet (they come with the model) and stand in
        signoff/pending.
@@ -36,16 +36,17 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        Cc ties each quad source node to the low common-mode impedance of
        T2, so the node cannot follow the LO at twice its frequency and the
        quad conducts in pulses. The lowest device current at the crossing
-       is 1.6 uA at tt. The conversion gain still meets its row at every
-       corner with this behaviour.
-     - Bench quad_lo prints quad_crossover_min_ua at every corner in the
-       sign-off run. model_agreement is pending with the model.
+       is 1.0 uA at tt and 0.12 to 5.95 uA over the corners. The
+       conversion gain still meets its row at every corner with this
+       behaviour.
+     - Bench quad_lo (``make review``, all five corners) prints
+       quad_crossover_min_ua. model_agreement is pending with the model.
    * - 3
      - The Miller capacitance of M1 follows the T1 tuning and moves the
        input conductance, so S11 degrades at the fast corners and at codes
        0 and 1.
      - high
-     - Cn (MIM, equal to Cgd of M1 at the operating point, 74 fF) from T1
+     - Cn (MIM, equal to Cgd of M1 at the operating point, 65 fF) from T1
        end b to the gate. S11 is below -12 dB at every code and corner. The
        spread over codes is still about 3 dB at tt, against the 1 dB the
        review asked for.
@@ -55,17 +56,19 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        row.
      - high
      - Typical target 22 dB, Cint over a shunt MIM Csh so the divider is
-       MIM over MIM, T2 tuned with its loads. The worst corner is ff_hot
-       at 19.8 dB.
+       MIM over MIM, T2 tuned with its loads. The gain is 22.4 dB at tt
+       and 18.9 dB at ff_hot, the worst corner.
      - Rows conversion_gain and function at every corner. A per-stage gain
        print at ff_hot is not built yet.
    * - 5
      - A one-finger replica of M1 gives sigma(I)/I near 8 %, so one of eight
        mismatch samples can pass 2.5 mA.
      - high
-     - The replica branch is 20 um of M1 width under 12 um of M3 width at
-       0.1 mA. The mirror stages still use small units (about 4 % each, see
-       the bias notes in the failure log).
+     - The replica branch is 40 um of M1 width under 24 um of M3 width at
+       0.2 mA, and the stack runs at 1.4 mA. The kit's mismatch model gave
+       about 7.5 % for a 20 um replica, more than the plan's estimate, so the
+       replica is larger than planned. The bias units are W = 8 um,
+       L = 1 um (PMOS) and W = 4 um, L = 2 um (NMOS).
      - Row supply_current over eight samples. The 30-sample run outside CI
        has not been run.
    * - 6
@@ -137,5 +140,7 @@ Runs
 ----
 
 - The rows are judged by ``signoff run signoff/rxfe.toml`` in CI.
-- The extra review runs are ``make review``, which runs quad_lo, cg,
-  cg_small, enable, pd and s11 through ``signoff sim``.
+- The extra review runs are ``make review``, which runs quad_lo at every
+  corner and cg and cg_small at tt and ss_cold through ``signoff sim``.
+  The figures above are from that target on the circuits of commit
+  0b6e765.

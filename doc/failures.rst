@@ -36,12 +36,21 @@ T2 detuned by the wider quad
    The larger quad source capacitance moved the T2 peak to 2.37 GHz. CT2
    went from 9 um to 8.6 um plates.
 
+Supply current over its row in mismatch
+   The first sign-off run put one of the eight mismatch samples at 2.60 mA.
+   The ratio of M1 to a 20 um replica varied by about 7.6 % (one sigma),
+   and the small bias units (W = 4 um, L = 0.5 um PMOS and W = 2 um,
+   L = 1 um NMOS) added about 5 % on irep. The bias units are now
+   W = 8 um, L = 1 um and W = 4 um, L = 2 um, the replica is 40 um of M1
+   width at 0.2 mA, and the stack runs at 1.4 mA to keep the total near
+   2.1 mA. M1 to replica now varies by about 5 % and irep by about 2.6 %.
+
 Quad conducts in pulses (open)
    Cc ties each quad source node to the common-mode impedance of T2, which
    is a few ohms at twice the LO frequency. The source node therefore
    cannot follow the LO, the on device takes its current in pulses near
    each LO peak, and both devices of a pair are nearly off at the crossing
-   (1.6 uA at tt). A replica for vb_lo cannot restore conduction at the
+   (1.0 uA at tt). A replica for vb_lo cannot restore conduction at the
    crossing, because the mean current of the pair is fixed by M5 and M6.
    The conversion gain still meets its row. The fix (a source node that is
    free at twice the LO frequency) is left for the corner work.
