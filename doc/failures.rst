@@ -114,3 +114,11 @@ Integration noise in a settling figure
 vb_lo decoupling too slow
    1.8 pF on vb_lo gave 0.149 us at ss_hot, because the 10 uA sink slews it
    from vdd at enable. It is 1 pF now.
+
+Power-down with the LO running (open)
+   In power-down vb_lo is pulled to vdd, so a running LO swings the quad
+   gates 0.6 V above and below vdd. At ss_cold the quad then conducts at
+   each LO trough, and the power-down current rises from under 1 nA with
+   the LO stopped to 0.71 uA with it running (limit 2 uA). The gate also
+   reaches 0.6 V above vdd, which needs an oxide-stress check. A power-down
+   level for vb_lo near vdd/2 is the likely fix.
