@@ -125,6 +125,8 @@ def evaluate(run_folder):
     # passes every gate must have a margin to report.
     failures = gate_failures(cases, sense_error)
     if failures:
+        for case in cases.values():
+            case["margin"], case["crossover"] = 0.0, None
         return 0.0, cases, sense_error, failures
     for name, case in cases.items():
         if case["margin"] is None:
@@ -151,6 +153,7 @@ def main():
     for name, case in cases.items():
         if case["margin"] is not None:
             print("pm_%s_deg = %.2f" % (name, case["margin"]))
+        if case["crossover"] is not None:
             print("crossover_%s_mhz = %.3f" % (name, case["crossover"] / 1e6))
     print("gain_1k_db = %.2f" % min(case["gain_db"] for case in cases.values()))
     print("feedback_sign_1k = %d" % (1 if all(case["negative"] for case in cases.values()) else -1))

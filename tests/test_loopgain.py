@@ -161,6 +161,11 @@ def test_inverted_sign_gives_zero():
     assert figures["pm_deg"] == 0
     assert figures["feedback_sign_1k"] == -1
 
+    # Each load case's own margin is zeroed too, so no row reads a margin
+    # from a loop with the wrong sign.
+    assert figures["pm_cm_deg"] == 0
+    assert figures["pm_diff_deg"] == 0
+
     folder = make_case("inverted_both", inverted, inverted)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
@@ -262,7 +267,8 @@ def test_latched_loop_gives_zero(sense_error):
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == 0
-    assert "pm_cm_deg" not in figures
+    assert figures["pm_cm_deg"] == 0
+    assert "crossover_cm_mhz" not in figures
     assert figures["gain_1k_db"] < -100
 
 
