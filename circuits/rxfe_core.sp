@@ -48,9 +48,9 @@ xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcrep vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ holds vb_gm against the gate-bias ripple
 xrep_in irep vb_gm vss sky130_fd_pr__res_high_po w=2 l=0.5       $ short poly link, keeps irep off the RF node
-xmpd_gm vb_gm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmpd_gm vb_gm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ power-down, VGS of M3 and M4 to zero
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down, VGS of M1 to zero
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T2 LOAD AND COUPLING

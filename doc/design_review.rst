@@ -22,8 +22,8 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        quad cut-off.
      - high
      - The quad runs at 200 uA a side into a 1 kohm load, with the stack at
-       1.4 mA. The cg bench at -40 dBm and -50 dBm gives 22.36 and
-       22.39 dB at tt, and 26.10 and 26.15 dB at ss_cold, within 0.2 dB.
+       1.4 mA. The cg bench at -40 dBm and -50 dBm gives 22.57 and
+       22.60 dB at tt, and 26.43 and 26.49 dB at ss_cold, within 0.2 dB.
      - Runs cg and cg_small at tt. The iip3 row and the two-tone level sweep
        are not built yet (they come with the model) and stand in
        signoff/pending.
@@ -36,7 +36,7 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        Cc ties each quad source node to the low common-mode impedance of
        T2, so the node cannot follow the LO at twice its frequency and the
        quad conducts in pulses. The lowest device current at the crossing
-       is 1.0 uA at tt and 0.12 to 5.95 uA over the corners. The
+       is 0.52 uA at tt and 0.06 to 2.3 uA over the corners. The
        conversion gain still meets its row at every corner with this
        behaviour.
      - Bench quad_lo (``make review``, all five corners) prints
@@ -47,16 +47,16 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        0 and 1.
      - high
      - Cn (MIM, equal to Cgd of M1 at the operating point, 65 fF) from T1
-       end b to the gate. S11 is below -12 dB at every code and corner. The
-       spread over codes is still about 3 dB at tt, against the 1 dB the
-       review asked for.
+       end b to the gate. S11 is below -11 dB at every code and corner. The
+       spread over codes is still 2.5 dB at tt (-13.8 to -16.3 dB),
+       against the 1 dB the review asked for.
      - Bench s11 prints the worst S11 of each code at every corner (row s11).
    * - 4
      - The gain falls about 4.4 dB from typical to ff_hot, below the 16 dB
        row.
      - high
      - Typical target 22 dB, Cint over a shunt MIM Csh so the divider is
-       MIM over MIM, T2 tuned with its loads. The gain is 22.4 dB at tt
+       MIM over MIM, T2 tuned with its loads. The gain is 22.6 dB at tt
        and 18.9 dB at ff_hot, the worst corner.
      - Rows conversion_gain and function at every corner. A per-stage gain
        print at ff_hot is not built yet.
@@ -142,5 +142,5 @@ Runs
 - The rows are judged by ``signoff run signoff/rxfe.toml`` in CI.
 - The extra review runs are ``make review``, which runs quad_lo at every
   corner and cg and cg_small at tt and ss_cold through ``signoff sim``.
-  The figures above are from that target on the circuits of commit
-  0b6e765.
+  The figures above are from that target and from the sign-off run, on
+  the circuits of commit f3b9a5f.

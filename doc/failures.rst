@@ -2,7 +2,24 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause
-and the fix. Figures are from the schematic.
+and the fix. Figures are from schematic runs with ``signoff sim`` at the
+state of the design when the failure was met, so later changes move some
+of them.
+
+Departures from the budget
+--------------------------
+
+- The stack runs at 1.4 mA (budget 1.6 mA) and the replica branch at
+  0.2 mA (budget 0.1 mA), for the supply-current matching below. The gain
+  budget of 22 dB at tt still holds (22.6 dB).
+- M1 and M3, M4 are lvt devices with gm near 27 mS and 12 mS (budget 21 mS
+  and 9 mS), for headroom.
+- The bias block draws about 58 uA of its own (budget 40 uA), because irep
+  has its own reference and level shift to hold its current at 0.19 V of
+  headroom at ss_cold.
+- The quad takes about 215 uA a side at tt (budget 200 uA), because M5 and
+  M6 sit at a different VSD from their reference while the quad conducts
+  in pulses.
 
 Core
 ----
@@ -50,7 +67,7 @@ Quad conducts in pulses (open)
    is a few ohms at twice the LO frequency. The source node therefore
    cannot follow the LO, the on device takes its current in pulses near
    each LO peak, and both devices of a pair are nearly off at the crossing
-   (1.0 uA at tt). A replica for vb_lo cannot restore conduction at the
+   (0.52 uA at tt). A replica for vb_lo cannot restore conduction at the
    crossing, because the mean current of the pair is fixed by M5 and M6.
    The conversion gain still meets its row. The fix (a source node that is
    free at twice the LO frequency) is left for the corner work.
@@ -59,7 +76,7 @@ Noise figure over its limit at ss_hot
    The noise bench first ran at the untrimmed code 4, where the tank sits
    6 % low at ss_hot and the gain to M3 and M4 drops, and read 5.84 dB. The
    bench now runs the trim search first, as the product does, and reads
-   4.70 dB there.
+   4.70 dB there (4.78 dB in the sign-off run on commit f3b9a5f).
 
 IF load and CMFB
 ----------------
