@@ -40,7 +40,7 @@ Schematic figures from `signoff run signoff/rxfe.toml` on the circuits of commit
 | IIP3 (behavioural model) | at least -20 dBm | | | pending, model not built |
 | Model against schematic gain at 20 MHz IF | at most 1 dB | | | pending, model not built |
 
-The trim search picks code 4 at tt, code 1 at the slow corners and code 7 at the fast corners (`make trim`). The reference design that the technique comes from (the journal paper on a 2.4 GHz fully integrated low-power current-reused receiver front-end in 0.18 um CMOS, Section 3 and Table 1) measured 28.5 dB of conversion gain and 6.6 dB of noise figure at 1.74 mW.
+The trim search picks code 4 at tt, code 1 at the slow corners and code 7 at the fast corners (`make trim`). The reference design that the technique comes from (the journal paper on a 2.4 GHz fully integrated low-power current-reused receiver front-end, Section 3 and Table 1) measured 28.5 dB of conversion gain and 6.6 dB of noise figure at 1.74 mW.
 
 ## Ports
 

@@ -1,0 +1,11 @@
+# Test inputs
+
+Every file here is written by the project itself.
+
+| Files | Written by | Used by |
+|---|---|---|
+| coil_q.sp | by hand | tests/test_coils.py |
+| wrdata_ac_rc.txt, wrdata_tran_rc.txt | `ngspice -b wrdata_rc.sp`, run in this folder | tests/test_meas.py (reader cases) |
+| loopgain/ | tests/test_loopgain.py, anew on every run | tests/test_loopgain.py |
+
+The loopgain folders are generated files: each holds the loop-gain and sense files of one analytic case, in the layout that benches/cmfb_loop.sp writes.
