@@ -1,7 +1,7 @@
 * rxfe_core: stacked LNA and transconductor, trim array, folded PMOS quad
 
 .subckt rxfe_core lna_in m1_s t1_a t1_b t1_c t2_a t2_b lo_p lo_n if_p if_n
-+ irep vb_p vb_lo trim2 trim1 trim0 pd pdb vdd vss
++ vb_gm vb_p vb_lo trim2 trim1 trim0 pd pdb vdd vss
 
 * LNA INPUT
 xcin lna_in g1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ 3.3 pF DC block, 20 ohm at 2.44 GHz
@@ -17,7 +17,7 @@ xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28
 xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95        $ fixed part, plates over 10 um keep the edge term small
 xcint_a t1_a g3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
 xcint_b t1_b g4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, six times the gate capacitance of M3
+xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, seven times the gate capacitance of M3
 xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * TRIM ARRAY
@@ -39,15 +39,14 @@ xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14
 xcbyp t1_c vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ Cbyp, holds X at RF ground
 
 * REPLICA BRANCH
-* One seventh of M1 under two sevenths of M3 at equal current density, so
-* V(X) follows VGS of M1. The kit's mismatch model gives sigma(I)/I near
+* One seventh of M1 under two sevenths of M3 at equal current density, fed
+* with irep at vb_gm, so V(X) follows VGS of M1. The kit's mismatch model gives sigma(I)/I near
 * 7.5 % for 20 um of replica width at this gm/Id, so it is 40 um at 0.2 mA.
 xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcrep vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ holds vb_gm against the gate-bias ripple
-xrep_in irep vb_gm vss sky130_fd_pr__res_high_po w=2 l=0.5       $ short poly link, keeps irep off the RF node
 xmpd_gm vb_gm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15         $ power-down, VGS of M3 and M4 to zero
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down, VGS of M1 to zero
@@ -77,7 +76,7 @@ xm10 if_n gq_p qs_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 as=6.96 pd=44.64 ps=53.56
 
 * LO COUPLING
-xclo_p lo_p gq_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31            $ 1.9 pF, ten times the quad gate load
+xclo_p lo_p gq_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31            $ 1.9 pF, about 17 times the quad gate load
 xclo_n lo_n gq_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 19 kohm, corner near 10 MHz
 xrlo_n vb_lo gq_n vss sky130_fd_pr__res_high_po w=0.35 l=20
