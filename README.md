@@ -19,22 +19,22 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-Schematic figures from `signoff run signoff/rxfe.toml` on the circuits of commit f3b9a5f, at the five corners of the specification (worst corner shown). Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
+Schematic figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 2a07480, at the five corners of the specification (worst corner shown). Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain, 20 MHz IF, after trim | at least 16 dB | 18.90 dB (22.57 dB at tt) | ff_hot | met (schematic) |
+| Conversion gain, 20 MHz IF, after trim | at least 16 dB | 18.93 dB (22.56 dB at tt) | ff_hot | met (schematic) |
 | Conversion gain, 2 MHz product IF, typical | at least 16 dB | 22.74 dB | tt | met (schematic) |
-| Conversion gain, 2 MHz product IF, after trim | at least 16 dB | 18.86 dB | ff_hot | met (schematic) |
-| Noise figure, LNA and transconductor (.noise) | at most 5.5 dB | 4.92 dB (3.85 dB at tt) | ff_hot | met (schematic) |
-| Noise figure, stretch | at most 4 dB | 4.92 dB | ff_hot | missed (stretch, gates nothing) |
+| Conversion gain, 2 MHz product IF, after trim | at least 16 dB | 18.89 dB | ff_hot | met (schematic) |
+| Noise figure, LNA and transconductor (.noise) | at most 5.5 dB | 4.91 dB (3.85 dB at tt) | ff_hot | met (schematic) |
+| Noise figure, stretch | at most 4 dB | 4.91 dB | ff_hot | missed (stretch, gates nothing) |
 | Overall noise figure, estimate with the quad | reported | 5.4 to 9.6 dB | all | estimate (schematic) |
-| S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -11.14 dB | ff_hot | met, stretch -10 dB met (schematic) |
+| S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -11.15 dB | ff_hot | met, stretch -10 dB met (schematic) |
 | Tank resonance error after trim | at most 1.5 % | 0.77 % | ss_cold | met (schematic) |
-| Untrimmed resonance error (code 4) | reported | 0.41 to 5.77 % | all | reported (schematic) |
+| Untrimmed resonance error (code 4) | reported | 0.41 to 5.78 % | all | reported (schematic) |
 | Power-down current, vdd and iref | at most 2 uA | 0.71 uA | ss_cold | met (schematic) |
 | Enable settling to 2 % | at most 2 us | 1.25 us | ss_cold | met (schematic) |
-| Supply current, 8 mismatch samples at tt | at most 2.5 mA | 2.32 mA | tt sample 7 | met (schematic) |
+| Supply current, 8 mismatch samples at tt | at most 2.5 mA | 2.27 mA | tt sample 6 | met (schematic) |
 | CMFB phase margin, worse of the two IF loads | at least 60 deg | 67.3 deg | ff_hot | met (schematic) |
 | CMFB phase margin, 2 pF from each IF pin to vss | at least 60 deg | 67.3 deg | ff_hot | met (schematic) |
 | IIP3 (behavioural model) | at least -20 dBm | | | pending, model not built |
