@@ -40,8 +40,9 @@ xcbyp t1_c vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ Cbyp, holds X
 
 * REPLICA BRANCH
 * One seventh of M1 under two sevenths of M3 at equal current density, fed
-* with irep at vb_gm, so V(X) follows VGS of M1. The kit's mismatch model gives sigma(I)/I near
-* 7.5 % for 20 um of replica width at this gm/Id, so it is 40 um at 0.2 mA.
+* with irep at vb_gm, so V(X) follows VGS of M1. The kit's mismatch model
+* gives sigma(I)/I near 7.5 % for 20 um of replica width at this gm/Id, so
+* the replica is 40 um at 0.2 mA.
 xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
@@ -123,7 +124,7 @@ xpull_a gate na vdd vss rxfe_trim_pull
 xpull_b gate nb vdd vss rxfe_trim_pull
 .ends rxfe_trim_bit2
 
-* Static driver of one switch gate
+* Static driver of one switch gate, minimum size since it only holds a level
 .subckt rxfe_trim_driver bit gate vdd vss
 xinv_p bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

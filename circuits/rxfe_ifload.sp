@@ -31,7 +31,8 @@ xc_n if_n gate sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The header must open the load too. With the output pulled low, the
 * reference-side input device conducts backwards, and the sense side then
 * draws current through the diode into the pull-down (0.24 mA at typical).
-* Header at 60 mV drop; 0.5 um long to hold its leakage at ff_hot to tens of pA.
+* Header 8 um by 1 um, about 60 mV of drop; a length of 0.5 um or more holds
+* its leakage at ff_hot to tens of pA, where 0.15 um leaked 64 nA.
 xm_pd_header supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * minimum size, as it only holds the gate node
 xm_pd gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

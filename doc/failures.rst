@@ -91,7 +91,7 @@ Current in power-down through the amplifier
    With the sink gate pulled to vss, the input pair conducted backwards and
    drew 0.24 mA through the diode-connected load. A PMOS header on the load,
    gated by pd, cuts the path. At L = 0.15 um the header leaked 64 nA at
-   ff_hot, so it is 0.5 um long.
+   ff_hot, so it is 1 um long and 8 um wide.
 
 Swapped inputs not scored as zero
    With the inputs swapped the loop latched at four corners and showed no
