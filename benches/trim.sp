@@ -14,7 +14,7 @@ set num_threads=1
 foreach code 0 1 2 3 4 5 6 7
   alterparam code=$code
   reset
-  ac lin 351 2.1g 2.8g
+  ac lin 501 2.0g 3.0g
   let ztank = v(xdut.xfrontend.t1_a) - v(xdut.xfrontend.t1_b)
   wrdata tank_code$code ztank
 end

@@ -4,20 +4,22 @@
 + vb_gm vb_p vb_lo trim2 trim1 trim0 pd pdb vdd vss
 
 * LNA INPUT
-xcin lna_in g1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ 3.3 pF DC block, 20 ohm at 2.44 GHz
+* Cin, 3.3 pF DC block (20 ohm at 2.44 GHz) in two plates, bottom plates on lna_in
+xcin1 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcin2 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6                $ C', sets input Q near 1.4 with LG of 8 nH
-xcn t1_b g1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ Cn, equal to Cgd of M1 at the operating point
-xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 37 kohm, gate bias noise well below 50 ohm source
+xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ Cn, equal to Cgd of M1 at the operating point
+xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 40.8 kohm, gate bias noise well below 50 ohm source
 
 * M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V
 xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28
 + ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 * LOAD TANK T1
-xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95        $ fixed part, plates over 10 um keep the edge term small
-xcint_a t1_a g3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
-xcint_b t1_b g4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, seven times the gate capacitance of M3
+xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55        $ fixed part, plates over 10 um keep the edge term small
+xcint_a g3 t1_a sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
+xcint_b g4 t1_b sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, about four times the gate capacitance of M3
 xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * TRIM ARRAY
@@ -30,13 +32,15 @@ xbit2 t1_a t1_b trim2 vdd vss rxfe_trim_bit2
 
 * TRANSCONDUCTOR M3, M4
 * Deep n-well devices with the p-well on X (t1_c), so the body terminal is X.
-xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 19 kohm, gate bias behind Csh
+xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 20.9 kohm, gate bias behind Csh
 xrg4 vb_gm g4 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14   $ 0.7 mA, gm near 12 mS
 + ad=12.18 as=13.92 pd=88.06 ps=100.64
 xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14
 + ad=12.18 as=13.92 pd=88.06 ps=100.64
-xcbyp t1_c vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40              $ Cbyp, holds X at RF ground
+* Cbyp, 3.3 pF holding X at RF ground, bottom plates on vss
+xcbyp1 t1_c vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xcbyp2 t1_c vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
 * REPLICA BRANCH
 * One seventh of M1 under two sevenths of M3 at equal current density, fed
@@ -55,8 +59,8 @@ xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down
 
 * T2 LOAD AND COUPLING
 xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6                $ tunes T2 to 2.44 GHz with the drain and Cc loads
-xcc_p t2_a qs_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz
-xcc_n t2_b qs_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_p qs_p t2_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz, bottom on T2
+xcc_n qs_n t2_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * QUAD CURRENT SOURCES M5, M6
 xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10   $ ten bias units, 200 uA
@@ -77,48 +81,52 @@ xm10 if_n gq_p qs_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 as=6.96 pd=44.64 ps=53.56
 
 * LO COUPLING
-xclo_p lo_p gq_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31            $ 1.9 pF, about 17 times the quad gate load
-xclo_n lo_n gq_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 19 kohm, corner near 10 MHz
+* 1.9 pF a side, about 17 times the quad gate load, bottom plates on the LO pins
+xclo_p1 gq_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xclo_p2 gq_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xclo_n1 gq_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xclo_n2 gq_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 20.9 kohm, corner near 3.7 MHz
 xrlo_n vb_lo gq_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends rxfe_core
 
 * TRIM BITS
-* Unit capacitor 5 um square (53 fF). The switch width doubles with the
-* capacitance so every bit keeps Q above 40.
+* Unit capacitor 5.6 um square (66 fF), so the seven steps are about 2.3 %
+* of the resonance. Each switch is 4 um fingers, 16 um of width per unit pair,
+* about 12 ohm for bit 2 and a Q near 40 at 2.44 GHz for every bit.
 .subckt rxfe_trim_bit0 a b bit vdd vss
-xca a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=9.16 ps=18.32
+xca a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 as=3.48 pd=18.32 ps=27.48
 xdrv bit gate vdd vss rxfe_trim_driver
 xpull_a gate na vdd vss rxfe_trim_pull
 xpull_b gate nb vdd vss rxfe_trim_pull
 .ends rxfe_trim_bit0
 
 .subckt rxfe_trim_bit1 a b bit vdd vss
-xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=18.32 ps=27.48
+xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
++ ad=4.64 as=5.8 pd=36.64 ps=45.8
 xdrv bit gate vdd vss rxfe_trim_driver
 xpull_a gate na vdd vss rxfe_trim_pull
 xpull_b gate nb vdd vss rxfe_trim_pull
 .ends rxfe_trim_bit1
 
 .subckt rxfe_trim_bit2 a b bit vdd vss
-xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xca3 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xca4 a na sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb3 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcb4 b nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=36.64 ps=45.8
+xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xca3 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xca4 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb3 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcb4 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
++ ad=9.28 as=10.44 pd=73.28 ps=82.44
 xdrv bit gate vdd vss rxfe_trim_driver
 xpull_a gate na vdd vss rxfe_trim_pull
 xpull_b gate nb vdd vss rxfe_trim_pull
