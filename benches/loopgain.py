@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+import meas
+import post
+
 LOAD_CASES = (("diff", "loop_diff.txt"), ("cm", "loop_cm.txt"))
 SENSE_FILE = "sense_dc.txt"
 
@@ -13,46 +16,26 @@ SENSE_ERROR_MAX = 20e-3  # V
 MIN_POINTS = 10
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # INPUT FILES
 
-def read_table(path, columns):
-    if not os.path.isfile(path):
-        raise MeasurementError("missing file %s" % path)
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError("unreadable file %s: %s" % (path, error))
-    if table.size == 0:
-        raise MeasurementError("empty file %s" % path)
-    if table.shape[1] != columns:
-        raise MeasurementError("%s has %d columns, expected %d" % (path, table.shape[1], columns))
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError("%s holds a value that is not finite" % path)
-    return table
-
-
 def read_loop(path):
-    table = read_table(path, 3)
+    table = meas.read_wrdata(path, 3)
     frequency = table[:, 0]
     loop = table[:, 1] + 1j * table[:, 2]
     if len(frequency) < MIN_POINTS:
-        raise MeasurementError("%s has only %d points" % (path, len(frequency)))
+        raise meas.MeasureError("%s has only %d points" % (path, len(frequency)))
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("%s: frequencies are not positive and rising" % path)
+        raise meas.MeasureError("%s: frequencies are not positive and rising" % path)
     if np.any(loop == 0):
-        raise MeasurementError("%s holds a zero loop gain" % path)
+        raise meas.MeasureError("%s holds a zero loop gain" % path)
     return frequency, loop
 
 
 def read_sense_error(path):
     # wrdata puts the scale of the operating-point plot ahead of the value
-    table = read_table(path, 2)
+    table = meas.read_wrdata(path, 2)
     if table.shape[0] != 1:
-        raise MeasurementError("%s has %d rows, expected 1" % (path, table.shape[0]))
+        raise meas.MeasureError("%s has %d rows, expected 1" % (path, table.shape[0]))
     return float(table[0, 1])
 
 
@@ -67,7 +50,7 @@ def bode(frequency, loop):
 
 def value_at(frequency, values, target):
     if not frequency[0] <= target <= frequency[-1]:
-        raise MeasurementError("%g Hz lies outside the sweep" % target)
+        raise meas.MeasureError("%g Hz lies outside the sweep" % target)
     return float(np.interp(np.log10(target), np.log10(frequency), values))
 
 
@@ -76,7 +59,7 @@ def phase_margin(frequency, loop):
     magnitude_db, phase_deg = bode(frequency, loop)
     crossings = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
     if len(crossings) == 0:
-        raise MeasurementError("no unity-gain crossing in the sweep")
+        raise meas.MeasureError("no unity-gain crossing in the sweep")
     margins = []
     for k in crossings:
         share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
@@ -97,7 +80,7 @@ def evaluate_case(frequency, loop):
     case["negative"] = bool(np.cos(np.radians(case["phase"])) > 0)
     try:
         case["margin"], case["crossover"] = phase_margin(frequency, loop)
-    except MeasurementError as error:
+    except meas.MeasureError as error:
         case["margin"], case["crossover"], case["error"] = None, None, str(error)
     return case
 
@@ -130,34 +113,30 @@ def evaluate(run_folder):
         return 0.0, cases, sense_error, failures
     for name, case in cases.items():
         if case["margin"] is None:
-            raise MeasurementError("%s load: %s" % (name, case["error"]))
+            raise meas.MeasureError("%s load: %s" % (name, case["error"]))
     return min(case["margin"] for case in cases.values()), cases, sense_error, failures
 
 
 # REPORT
 
 def main():
-    run_folder = os.environ.get("SIGNOFF_DIR")
-    if not run_folder:
-        print("loopgain: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
     try:
-        margin, cases, sense_error, failures = evaluate(run_folder)
-    except MeasurementError as error:
+        margin, cases, sense_error, failures = evaluate(post.run_folder())
+        for failure in failures:
+            print("loopgain: pm_deg set to 0, %s" % failure, file=sys.stderr)
+
+        post.emit("pm_deg", margin)
+        for name, case in cases.items():
+            if case["margin"] is not None:
+                post.emit("pm_%s_deg" % name, case["margin"])
+            if case["crossover"] is not None:
+                post.emit("crossover_%s_mhz" % name, case["crossover"] / 1e6)
+        post.emit("gain_1k_db", min(case["gain_db"] for case in cases.values()))
+        post.emit("feedback_sign_1k", 1 if all(case["negative"] for case in cases.values()) else -1)
+        post.emit("sense_error_mv", sense_error * 1e3)
+    except meas.MeasureError as error:
         print("loopgain: %s" % error, file=sys.stderr)
         return 1
-    for failure in failures:
-        print("loopgain: pm_deg set to 0, %s" % failure, file=sys.stderr)
-
-    print("pm_deg = %.2f" % margin)
-    for name, case in cases.items():
-        if case["margin"] is not None:
-            print("pm_%s_deg = %.2f" % (name, case["margin"]))
-        if case["crossover"] is not None:
-            print("crossover_%s_mhz = %.3f" % (name, case["crossover"] / 1e6))
-    print("gain_1k_db = %.2f" % min(case["gain_db"] for case in cases.values()))
-    print("feedback_sign_1k = %d" % (1 if all(case["negative"] for case in cases.values()) else -1))
-    print("sense_error_mv = %.3f" % (sense_error * 1e3))
     return 0
 
 

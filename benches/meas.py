@@ -9,6 +9,10 @@ class MeasureError(ValueError):
     """The input cannot give a figure."""
 
 
+class NoResonance(MeasureError):
+    """A well-formed sweep that holds no resonance."""
+
+
 # INPUT CHECKS
 
 def _array(values, name):
@@ -206,7 +210,7 @@ def resonance(freq, re, im):
     # would also change the sign of the phase.
     falls = np.flatnonzero((phase[:-1] > 0) & (phase[1:] <= 0) & (re[:-1] > 0) & (re[1:] > 0))
     if falls.size == 0:
-        raise MeasureError("the phase of Z never goes from inductive to capacitive")
+        raise NoResonance("the phase of Z never goes from inductive to capacitive")
 
     crossings = []
     for index in falls:
@@ -219,14 +223,18 @@ def resonance(freq, re, im):
 
 
 def pick_code(res_by_code, target):
-    """Code whose resonance is closest to target, and its error in percent."""
+    """Code whose resonance is closest to target, and its error in percent.
+
+    A code whose resonance lies outside the sweep is given as None and left
+    out of the pick.
+    """
     target = _scalar(target, "target")
     if target <= 0:
         raise MeasureError(f"target must be positive, got {target:g}")
-    if not res_by_code:
-        raise MeasureError("no codes to pick from")
     candidates = [(abs(_scalar(f, f"code {code}") - target), code, float(f))
-                  for code, f in res_by_code.items()]
+                  for code, f in res_by_code.items() if f is not None]
+    if not candidates:
+        raise MeasureError("no code has a resonance to pick from")
     _, code, f = min(candidates, key=lambda entry: (entry[0], entry[1]))
     return code, (f - target) / target * 100
 

@@ -35,19 +35,28 @@ def whole_lo_window(start, periods=250):
 # TRIM
 
 def tank_resonances(folder):
+    """Resonance of every code, None for a code with none inside the sweep."""
     resonances = {}
     for code in CODES:
         data = meas.read_wrdata(os.path.join(folder, f"tank_code{code}"), 3)
-        resonances[code] = meas.resonance(data[:, 0], data[:, 1], data[:, 2])
+        try:
+            resonances[code] = meas.resonance(data[:, 0], data[:, 1], data[:, 2])
+        except meas.NoResonance:
+            print(f"note: tank code {code} has no resonance inside the sweep", file=sys.stderr)
+            resonances[code] = None
     return resonances
 
 
 def trim(folder):
     resonances = tank_resonances(folder)
     code, error = meas.pick_code(resonances, TANK_TARGET)
+    if resonances[UNTRIMMED_CODE] is None:
+        raise meas.MeasureError(f"the untrimmed code {UNTRIMMED_CODE} has no resonance")
     untrimmed = (resonances[UNTRIMMED_CODE] - TANK_TARGET) / TANK_TARGET * 100
     for each in CODES:
-        emit(f"res_code{each}_ghz", resonances[each] / 1e9)
+        if resonances[each] is not None:
+            emit(f"res_code{each}_ghz", resonances[each] / 1e9)
+    emit("codes_outside_sweep", sum(value is None for value in resonances.values()))
     emit("trim_code", code)
     emit("res_error_pct", abs(error))
     emit("untrimmed_error_pct", abs(untrimmed))

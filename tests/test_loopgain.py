@@ -104,7 +104,7 @@ def test_script_prints_margin_once():
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert [line for line in result.stdout.splitlines() if line.startswith("pm_deg ")] == \
-        ["pm_deg = %.2f" % figures["pm_deg"]]
+        ["pm_deg = %.6g" % figures["pm_deg"]]
     assert figures["pm_deg"] == pytest.approx(60.0, abs=0.3)
     assert figures["gain_1k_db"] > 20
     assert figures["feedback_sign_1k"] == 1

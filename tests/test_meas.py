@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import (MeasureError, dbm_to_amplitude, mean_over, noise_figure_db, pick_code,
+from meas import (MeasureError, NoResonance, dbm_to_amplitude, mean_over, noise_figure_db, pick_code,
                   read_wrdata, resonance, s11_db, settle_time, tone_amplitude, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -213,7 +213,7 @@ def test_resonance_outside_sweep():
     l = 2e-9
     c = 1 / ((2 * np.pi * 2.55e9) ** 2 * l)
     z = parallel_rlc(SWEEP, 800.0, l, c)
-    with pytest.raises(MeasureError):
+    with pytest.raises(NoResonance):
         resonance(SWEEP, z.real, z.imag)
 
 
@@ -265,7 +265,15 @@ def test_pick_code_tie_goes_low(table):
     assert code == 3
 
 
-@pytest.mark.parametrize("table, target", [({}, 2.44e9), ({0: float("nan")}, 2.44e9),
+@pytest.mark.parametrize("table", [{0: None, 1: 2.46e9, 2: 2.43e9}, {2: 2.43e9, 1: 2.46e9, 0: None}])
+def test_pick_code_skips_code_without_resonance(table):
+    code, error = pick_code(table, 2.44e9)
+    assert code == 2
+    assert error == pytest.approx(-0.4098, abs=1e-3)
+
+
+@pytest.mark.parametrize("table, target", [({}, 2.44e9), ({0: None, 1: None}, 2.44e9),
+                                           ({0: float("nan")}, 2.44e9),
                                            ({0: "x"}, 2.44e9), ({0: 2.4e9}, 0.0)])
 def test_pick_code_bad_input(table, target):
     with pytest.raises(MeasureError):

@@ -25,7 +25,7 @@ def run_post(folder, *arguments):
 
 def figures(run):
     assert run.returncode == 0, run.stderr
-    assert run.stderr == ""
+    assert all(line.startswith("note: ") for line in run.stderr.splitlines()), run.stderr
     values = {}
     for line in run.stdout.splitlines():
         name, equals, value = line.partition(" = ")
@@ -38,7 +38,7 @@ def figures(run):
 def failed(run):
     assert run.returncode == 1, run.stdout + run.stderr
     assert run.stdout == ""
-    assert run.stderr.startswith("post.py ")
+    assert run.stderr.splitlines()[-1].startswith("post.py ")
     return run.stderr
 
 
@@ -93,6 +93,7 @@ def test_trim_picks_nearest_code(tmp_path, resonances, code):
     values = figures(run_post(tmp_path, "trim"))
 
     expected = {f"res_code{each}_ghz": resonance for each, resonance in enumerate(resonances)}
+    expected["codes_outside_sweep"] = 0
     expected["trim_code"] = code
     expected["res_error_pct"] = abs(resonances[code] * 1e9 - TARGET) / TARGET * 100
     expected["untrimmed_error_pct"] = abs(resonances[4] * 1e9 - TARGET) / TARGET * 100
@@ -123,9 +124,40 @@ def test_trim_garbled_code(tmp_path):
     assert "tank_code4" in failed(run_post(tmp_path, "trim"))
 
 
-def test_trim_resonance_outside_sweep(tmp_path):
-    write_tanks(tmp_path, TYPICAL_TANKS[:7] + [2.05])
-    failed(run_post(tmp_path, "trim"))
+@pytest.mark.parametrize("outside", [0, 7])
+def test_trim_code_outside_sweep_left_out(tmp_path, outside):
+    resonances = list(TYPICAL_TANKS)
+    resonances[outside] = 2.05 if outside == 7 else 2.85
+    write_tanks(tmp_path, resonances)
+    run = run_post(tmp_path, "trim")
+    assert run.stderr == f"note: tank code {outside} has no resonance inside the sweep\n"
+    values = figures(run)
+    assert f"res_code{outside}_ghz" not in values
+    assert values["codes_outside_sweep"] == 1
+    assert values["trim_code"] == 3
+    assert values["res_error_pct"] == pytest.approx(0.8197, abs=2e-4)
+
+
+def test_trim_nearest_code_outside_sweep(tmp_path):
+    # The code nearest the target would be code 3, but it has no resonance.
+    resonances = list(TYPICAL_TANKS)
+    write_tanks(tmp_path, resonances)
+    write_sweep(tmp_path / "tank_code3", TANK_SWEEP, tank_impedance(TANK_SWEEP, 2.95e9))
+    values = figures(run_post(tmp_path, "trim"))
+    assert values["trim_code"] == 4
+    assert values["codes_outside_sweep"] == 1
+
+
+def test_trim_untrimmed_code_outside_sweep(tmp_path):
+    resonances = list(TYPICAL_TANKS)
+    resonances[4] = 2.05
+    write_tanks(tmp_path, resonances)
+    assert "untrimmed" in failed(run_post(tmp_path, "trim"))
+
+
+def test_trim_no_code_inside_sweep(tmp_path):
+    write_tanks(tmp_path, [2.05] * 8)
+    assert "no code" in failed(run_post(tmp_path, "trim"))
 
 
 # INPUT MATCH
