@@ -12,10 +12,10 @@ xnd vb_n vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 xnpd vb_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 
 * PMOS REFERENCE
-* The cascode takes its gate from vb_lo, so the reference drain sits at the quad source level and
-* the reference unit sees the same VSD as M5 and M6.
-xpref pda vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
-xpcas vb_p vb_lo pda vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ quad density plus 25% to offset its lower VSD
+* A plain diode. M5 and M6 sit at 0.44 V of VSD, saturated at every corner, so
+* the VSD difference costs only channel-length modulation at L = 1 um. A
+* cascode at the quad source level went into triode at ff_hot.
+xpref vb_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
 xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
@@ -48,7 +48,7 @@ xrep9 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32
 xrep10 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * QUAD GATE BIAS REPLICA
-xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=30   $ 30 k, 0.3 V at 10 uA
+xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=46   $ 46 k, 0.46 V at 10 uA
 xplo vb_lo vb_lo losrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ a tenth of a quad device
 xnlo vb_lo vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xclo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, slewed from vdd by 10 uA at enable
