@@ -60,4 +60,16 @@ xrr2 vref rbot vss sky130_fd_pr__res_high_po w=0.35 l=150   $ equal to xrr1
 xrsw rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 k on, 4 mV of vref error at most
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, 60 ns with the 75 k divider
 
+* WIRE LOADS
+* Estimates for the inner nets, 5 fF each; the port nets carry theirs in rxfe.
+cw_rda rda vss 5f
+cw_vb_r vb_r vss 5f
+cw_rsh rsh vss 5f
+cw_ns1 ns1 vss 5f
+cw_ns2 ns2 vss 5f
+cw_ns3 ns3 vss 5f
+cw_ns4 ns4 vss 5f
+cw_losrc losrc vss 5f
+cw_rbot rbot vss 5f
+
 .ends rxfe_bias

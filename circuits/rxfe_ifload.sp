@@ -37,4 +37,11 @@ xm_pd_header supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2
 * minimum size, as it only holds the gate node
 xm_pd gate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* WIRE LOADS
+* Estimates for the inner nets, 5 fF each; the port nets carry theirs in rxfe.
+cw_gate gate vss 5f
+cw_mirror mirror vss 5f
+cw_tail tail vss 5f
+cw_supply supply vss 5f
+
 .ends rxfe_ifload
