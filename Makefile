@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: setup gain check test signoff trim review pending
+.PHONY: setup gain check test signoff trim review pending layout layout-png
 
 # SET-UP
 setup:
@@ -42,6 +42,52 @@ trim: setup
 	@test $$(wc -l < build/trim.codes) -eq $(words $(CORNERS)) || { echo "trim: a corner gave no code"; exit 1; }
 
 # DESIGN REVIEW RUNS
+# quad_lo probes the quad's device currents, which only the schematic keeps.
 review: setup
-	signoff sim $(CONFIG) quad_lo --corner $(subst $(space),$(comma),$(CORNERS)) --out build/review/quad_lo
+	signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) --out build/review/quad_lo
 	signoff sim $(CONFIG) cg cg_small --corner tt,ss_cold --out build/review/gain
+
+# DRAWN CORE
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/rxfe_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rxfe_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/rxfe_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+# MARGIN RECORDS
+# Outside CI. stages and headroom probe device currents, so they run on the schematic.
+.PHONY: stages headroom mismatch crossings
+STAGE_CORNERS := tt ss_cold ff_hot
+CROSSING_BENCHES := trim s11 idd pd enable cmfb_loop cg
+
+stages: setup
+	@mkdir -p build/stages
+	signoff sim $(CONFIG) stages --schematic --corner $(subst $(space),$(comma),$(STAGE_CORNERS)) -j 3 --out build/stages/run > build/stages/run.log
+	$(PYTHON) benches/stages.py table build/stages/run > build/stages/table.txt
+	@cat build/stages/table.txt
+
+headroom: setup
+	@mkdir -p build/headroom
+	signoff sim $(CONFIG) headroom --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/headroom/run > build/headroom/run.log
+	$(PYTHON) benches/headroom.py table build/headroom/run > build/headroom/table.txt
+	@cat build/headroom/table.txt
+
+mismatch: setup
+	@mkdir -p build/mismatch
+	signoff sim $(CONFIG) idd --corner tt --samples 30 -j 3 --out build/mismatch/run > build/mismatch/run.log
+	$(PYTHON) benches/runs.py samples build/mismatch/run idd idd_ma if_offset_mv if_cm_v > build/mismatch/samples.txt
+	@cat build/mismatch/samples.txt
+
+# The passive crossings need corners of their own, in benches/crossings.toml.
+# --samples 0 runs idd once, without its mismatch samples.
+crossings: setup
+	@mkdir -p build/crossings
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 -j 3 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner tt --at temp=-40,85 --samples 0 -j 3 --out build/crossings/tt_temp > build/crossings/tt_temp.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
+	$(PYTHON) benches/runs.py table build/crossings/ff_hot_1v62 build/crossings/ss_cold_1v98 build/crossings/tt_temp build/crossings/passives > build/crossings/table.txt
+	@cat build/crossings/table.txt

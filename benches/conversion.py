@@ -2,6 +2,7 @@
 
 Usage: conversion.py RF_FREQ_HZ IF_FREQ_HZ [LEVEL_DBM]
        conversion.py noise      (noise figure at the trimmed code)
+       conversion.py two_tone   (IIP3 from two tones at -45 dBm, 20 and 30 MHz IF)
 """
 
 import math
@@ -16,6 +17,26 @@ import post
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WINDOW = (100e-9, 600e-9)
 DEFAULT_LEVEL_DBM = -40.0
+SOURCE_OHMS = 50.0
+TWO_TONE_RF = (2.462e9, 2.472e9)
+TWO_TONE_IF = (20e6, 10e6)                 # lower tone and 2 f1 - f2
+TWO_TONE_LEVEL_DBM = -45.0
+
+
+def subcircuits(path):
+    with open(path) as handle:
+        return {line.split()[1].lower() for line in handle
+                if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def includes_listed(line, listed):
+    """True for an .include of a file that defines a cell the netlist already holds."""
+    words = line.split()
+    if len(words) != 2 or words[0].lower() != ".include":
+        return False
+    if not os.path.isfile(words[1]):
+        raise meas.MeasureError(f"included file {words[1]} is missing")
+    return bool(subcircuits(words[1]) & listed)
 
 
 def deck_text(template, params):
@@ -26,7 +47,8 @@ def deck_text(template, params):
     header = [lines[0],
               f".include {os.environ['SIGNOFF_HEADER']}",
               f".include {os.environ['SIGNOFF_NETLIST']}"]
-    body = lines[1:]
+    listed = subcircuits(os.environ["SIGNOFF_NETLIST"])
+    body = [line for line in lines[1:] if not includes_listed(line, listed)]
     for name, value in params.items():
         pattern = re.compile(rf"(^\.param .*\b{name}=)\S+")
         hits = [index for index, line in enumerate(body) if pattern.search(line)
@@ -75,10 +97,45 @@ def noise(folder):
     return 0
 
 
+def second_tone(text, freq, emf, title=None):
+    """The deck with a second RF tone of EMF emf in series with the harness source."""
+    lines = text.splitlines()
+    controls = [index for index, line in enumerate(lines) if line.strip() == ".control"]
+    if len(controls) != 1:
+        raise meas.MeasureError(f"{len(controls)} .control lines, expected one")
+
+    # The Norton form of the second EMF, a current of emf/50 into rf_in, adds
+    # it behind the same 50 ohm without a change to the harness.
+    source = f"irf2 0 rf_in dc 0 sin(0 {emf / SOURCE_OHMS:.6g} {freq:.6g})"
+    lines = [title or lines[0]] + lines[1:controls[0]] + [source] + lines[controls[0]:]
+    return "\n".join(lines) + "\n"
+
+
+def two_tone(folder):
+    code, _ = trim_search(folder)
+    amplitude = meas.dbm_to_amplitude(TWO_TONE_LEVEL_DBM)
+    params = {"code": code, "rf_freq": f"{TWO_TONE_RF[0]:.6g}",
+              "rf_amp": f"{2 * amplitude:.6g}"}
+    text = second_tone(deck_text("mixing.sp", params), TWO_TONE_RF[1], 2 * amplitude,
+                       title="rxfe two-tone intermodulation")
+    simulate(folder, "two_tone", text, ["if_wave"])
+    wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
+    intercept, fundamental, product = meas.third_order_intercept(
+        wave[:, 0], wave[:, 1], TWO_TONE_LEVEL_DBM, *TWO_TONE_IF, *WINDOW)
+    post.emit("trim_code", code)
+    post.emit("iip3_dbm", intercept)
+    post.emit("if_fundamental_mv", fundamental * 1e3)
+    post.emit("if_im3_uv", product * 1e6)
+    return 0
+
+
+MODES = {"noise": noise, "two_tone": two_tone}
+
+
 def main(argv):
-    if argv[1:] == ["noise"]:
+    if len(argv) == 2 and argv[1] in MODES:
         try:
-            return noise(post.run_folder())
+            return MODES[argv[1]](post.run_folder())
         except (meas.MeasureError, OSError, KeyError) as error:
             print(f"conversion.py: {error}", file=sys.stderr)
             return 1

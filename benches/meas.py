@@ -198,6 +198,14 @@ def settle_time(t, y, t_edge, band=0.02, final_window=None):
     return float(tw[index] + fraction * (tw[index + 1] - tw[index]) - t_edge)
 
 
+def least_over(t, y, start, stop):
+    """Least value of y over [start, stop], the window's ends interpolated."""
+    t, y = _trace(t, y)
+    start, stop = _window(t, start, stop)
+    _, yw = _clip(t, y, start, stop)
+    return float(yw.min())
+
+
 # SWEEPS
 
 def resonance(freq, re, im):
@@ -305,3 +313,39 @@ def dbm_to_amplitude(p_dbm, r=50.0):
         raise MeasureError(f"r must be positive, got {r:g}")
     watts = 1e-3 * 10 ** (p_dbm / 10)
     return _result(np.sqrt(2 * watts * r))
+
+
+# INTERMODULATION
+
+def third_order_intercept(t, y, level_dbm, fundamental, product, start, stop, min_beats=4):
+    """Input intercept in dBm, with the fundamental and product amplitudes, from a two-tone record.
+
+    level_dbm is the power of each tone at the input; the intercept is
+    level_dbm + (P_fundamental - P_product) / 2.
+    """
+    level_dbm = _scalar(level_dbm, "level_dbm")
+    fundamental = _scalar(fundamental, "fundamental")
+    product = _scalar(product, "product")
+    min_beats = _scalar(min_beats, "min_beats")
+    if fundamental <= 0 or product <= 0 or fundamental == product:
+        raise MeasureError(
+            f"tones at {fundamental:g} and {product:g} Hz must be positive and distinct")
+    t, y = _trace(t, y)
+    start, stop = _window(t, start, stop)
+
+    # The tones, the product and the other intermodulation terms are one
+    # spacing apart, so a window of a few spacings is needed to tell them apart.
+    beats = (stop - start) * abs(fundamental - product)
+    if beats < min_beats * (1 - 1e-6):
+        raise MeasureError(
+            f"window holds {beats:.3g} periods of the {abs(fundamental - product):g} Hz"
+            f" spacing, fewer than {min_beats:g}")
+
+    fundamental_amplitude = tone_amplitude(t, y, fundamental, start, stop)
+    product_amplitude = tone_amplitude(t, y, product, start, stop)
+    if not fundamental_amplitude > 0:
+        raise MeasureError("no fundamental in the record")
+    if not product_amplitude > 1e-12 * fundamental_amplitude:
+        raise MeasureError("no third-order product in the record")
+    intercept = level_dbm + 10 * math.log10(fundamental_amplitude / product_amplitude)
+    return intercept, fundamental_amplitude, product_amplitude

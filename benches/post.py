@@ -53,6 +53,10 @@ def trim(folder):
     if resonances[UNTRIMMED_CODE] is None:
         raise meas.MeasureError(f"the untrimmed code {UNTRIMMED_CODE} has no resonance")
     untrimmed = (resonances[UNTRIMMED_CODE] - TANK_TARGET) / TANK_TARGET * 100
+
+    # T2 has no trim, so its error from the target is reported as it stands.
+    data = meas.read_wrdata(os.path.join(folder, "load_tank"), 3)
+    load = meas.resonance(data[:, 0], data[:, 1], data[:, 2])
     for each in CODES:
         if resonances[each] is not None:
             emit(f"res_code{each}_ghz", resonances[each] / 1e9)
@@ -60,6 +64,8 @@ def trim(folder):
     emit("trim_code", code)
     emit("res_error_pct", abs(error))
     emit("untrimmed_error_pct", abs(untrimmed))
+    emit("load_res_ghz", load / 1e9)
+    emit("load_error_pct", (load - TANK_TARGET) / TANK_TARGET * 100)
 
 
 # INPUT MATCH
@@ -90,7 +96,20 @@ def mean_supply(folder, start):
 
 
 def idd(folder):
-    emit("idd_ma", mean_supply(folder, 100e-9) * 1e3)
+    supply = mean_supply(folder, 100e-9)
+
+    # IF offset and common mode over the same whole LO periods
+    levels = meas.read_wrdata(os.path.join(folder, "if_levels"), 4)
+    time = levels[:, 0]
+    if not np.array_equal(time, levels[:, 2]):
+        raise meas.MeasureError("if_levels: the two time columns differ")
+    begin, end = whole_lo_window(100e-9)
+    offset = meas.mean_over(time, levels[:, 1] - levels[:, 3], begin, end)
+    common = meas.mean_over(time, (levels[:, 1] + levels[:, 3]) / 2, begin, end)
+
+    emit("idd_ma", supply * 1e3)
+    emit("if_offset_mv", offset * 1e3)
+    emit("if_cm_v", common)
 
 
 def pd(folder):

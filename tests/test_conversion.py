@@ -100,6 +100,31 @@ def test_deck_text_without_params(signoff_env):
     assert conversion.deck_text("trim.sp", {}) == "\n".join(expected) + "\n"
 
 
+def test_deck_text_drops_includes_of_listed_cells(signoff_env):
+    header, netlist = signoff_env
+    netlist.write_text(".subckt rxfe_bias a b\n.ends\n.SUBCKT coil_q10 a b\n.ends\n"
+                       ".subckt rxfe_ifload a b\n.ends\n")
+    lines = conversion.deck_text("trim.sp", {}).splitlines()
+    assert f".include {ROOT}/circuits/rxfe.sp" in lines
+    assert f".include {ROOT}/benches/harness.sp" in lines
+    for dropped in ("coils.sp", "rxfe_bias.sp", "rxfe_ifload.sp"):
+        assert f".include {ROOT}/circuits/{dropped}" not in lines
+
+    # A netlist without rxfe_bias keeps that include and drops the rest.
+    netlist.write_text(".subckt coil_q10 a b\n.ends\n.subckt rxfe_ifload a b\n.ends\n")
+    lines = conversion.deck_text("trim.sp", {}).splitlines()
+    assert f".include {ROOT}/circuits/rxfe_bias.sp" in lines
+    assert f".include {ROOT}/circuits/coils.sp" not in lines
+
+
+def test_deck_text_missing_include_fails(signoff_env, tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "lost.sp").write_text("title\n.include $ROOT/nothing.sp\n.end\n")
+    monkeypatch.setattr(conversion, "ROOT", str(tmp_path))
+    with pytest.raises(MeasureError):
+        conversion.deck_text("lost.sp", {})
+
+
 @pytest.mark.parametrize("name", ["freq", "amp", "ac", "noisy", "vdd"])
 def test_deck_text_absent_param(signoff_env, name):
     with pytest.raises(MeasureError):

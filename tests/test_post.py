@@ -77,10 +77,11 @@ def tank_impedance(freq, resonance):
     return 1 / (1 / TANK_R + 1 / (1j * omega * TANK_L) + 1j * omega * capacitance)
 
 
-def write_tanks(folder, resonances_ghz):
+def write_tanks(folder, resonances_ghz, load_ghz=2.47):
     for code, resonance in enumerate(resonances_ghz):
         write_sweep(folder / f"tank_code{code}", TANK_SWEEP,
                     tank_impedance(TANK_SWEEP, resonance * 1e9))
+    write_sweep(folder / "load_tank", TANK_SWEEP, tank_impedance(TANK_SWEEP, load_ghz * 1e9))
 
 
 TYPICAL_TANKS = [2.60, 2.55, 2.50, 2.46, 2.41, 2.37, 2.33, 2.29]
@@ -97,6 +98,8 @@ def test_trim_picks_nearest_code(tmp_path, resonances, code):
     expected["trim_code"] = code
     expected["res_error_pct"] = abs(resonances[code] * 1e9 - TARGET) / TARGET * 100
     expected["untrimmed_error_pct"] = abs(resonances[4] * 1e9 - TARGET) / TARGET * 100
+    expected["load_res_ghz"] = 2.47
+    expected["load_error_pct"] = (2.47e9 - TARGET) / TARGET * 100
     assert values.keys() == expected.keys()
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-5, abs=1e-4), name
@@ -109,6 +112,20 @@ def test_trim_known_errors(tmp_path):
     # 2.46 GHz after trim, 2.41 GHz at code 4
     assert values["res_error_pct"] == pytest.approx(0.8197, abs=2e-4)
     assert values["untrimmed_error_pct"] == pytest.approx(1.2295, abs=2e-4)
+
+
+@pytest.mark.parametrize("load_ghz, error_pct", [(2.47, 1.2295), (2.41, -1.2295)])
+def test_trim_load_tank_error_keeps_its_sign(tmp_path, load_ghz, error_pct):
+    write_tanks(tmp_path, TYPICAL_TANKS, load_ghz)
+    values = figures(run_post(tmp_path, "trim"))
+    assert values["load_res_ghz"] == pytest.approx(load_ghz, rel=1e-4)
+    assert values["load_error_pct"] == pytest.approx(error_pct, abs=0.01)
+
+
+def test_trim_missing_load_tank(tmp_path):
+    write_tanks(tmp_path, TYPICAL_TANKS)
+    (tmp_path / "load_tank").unlink()
+    assert "load_tank" in failed(run_post(tmp_path, "trim"))
 
 
 def test_trim_missing_code(tmp_path):
@@ -224,7 +241,9 @@ def supply_current(mean, ripple, start_up):
 
 def test_idd_mean(tmp_path):
     write_record(tmp_path / "supply", SUPPLY_TIME, supply_current(1.83e-3, 0.9e-3, 6e-3))
-    assert figures(run_post(tmp_path, "idd")) == {"idd_ma": pytest.approx(1.83, rel=1e-4)}
+    write_record(tmp_path / "if_levels", SUPPLY_TIME, np.full(SUPPLY_TIME.size, 0.9),
+                 np.full(SUPPLY_TIME.size, 0.9))
+    assert figures(run_post(tmp_path, "idd"))["idd_ma"] == pytest.approx(1.83, rel=1e-4)
 
 
 def test_pd_mean(tmp_path):

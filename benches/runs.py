@@ -1,0 +1,175 @@
+"""Figures of signoff sim folders, as tables.
+
+Usage: runs.py samples RUN BENCH FIGURE...   (every mismatch sample, mean, sigma and largest)
+       runs.py table RUN...                  (every figure of every run folder RUN)
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+import meas
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+LOGS = ("command.log", "run.log", "post.log")
+SAMPLE = re.compile(r"^(.*)_sample_(\d+)$")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
+
+# READING
+
+def log_figures(path):
+    """The "name = value" lines of one log."""
+    values = {}
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            match = FIGURE_LINE.match(line.strip())
+            if not match:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise meas.MeasureError(f"{path}: {name} = {text} is not a number") from None
+            if name in values and values[name] != value:
+                raise meas.MeasureError(f"{path}: {name} printed twice with different values")
+            values[name] = value
+    return values
+
+
+def _natural(text):
+    """Sort key that puts numbers in order, signed ones too (sample_2 before sample_10)."""
+    parts = re.split(r"(-?\d+(?:\.\d+)?)", text)
+    return [(0, float(part), "") if index % 2 else (1, 0.0, part)
+            for index, part in enumerate(parts)]
+
+
+def run_figures(folder):
+    """Figures by bench, then by run (corner, sample or --at point), of a signoff sim folder."""
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise meas.MeasureError(f"{folder}: no spec folder, so no signoff sim run")
+    benches = {}
+    for bench in sorted(os.listdir(spec)):
+        bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        runs = {}
+        for where in sorted(os.listdir(bench_folder), key=_natural):
+            run = os.path.join(bench_folder, where)
+            if not os.path.isdir(run):
+                continue
+            logs = [os.path.join(run, log) for log in LOGS
+                    if os.path.exists(os.path.join(run, log))]
+            if not logs:
+                raise meas.MeasureError(f"{run}: no log")
+            values = {}
+            for log in logs:
+                values.update(log_figures(log))
+            if not values:
+                raise meas.MeasureError(f"{run}: the run printed no figures")
+            runs[where] = values
+        if runs:
+            benches[bench] = runs
+    if not benches:
+        raise meas.MeasureError(f"{folder}: no bench runs")
+    return benches
+
+
+def corner_order(wheres):
+    """The configuration's corners in their own order, then any other runs."""
+    known = [corner for corner in CORNERS if corner in wheres]
+    return known + [where for where in wheres if where not in known]
+
+
+def figure(values, name):
+    if name not in values:
+        raise meas.MeasureError(f"no figure {name}")
+    return values[name]
+
+
+# SAMPLES
+
+def spread(values):
+    """Mean, sample sigma, and the key and value of the largest entry."""
+    if len(values) < 2:
+        raise meas.MeasureError(f"{len(values)} samples, at least 2 are needed for a sigma")
+    key, largest = meas.worst(values, largest=True)
+    numbers = np.array([float(value) for value in values.values()])
+    if not np.all(np.isfinite(numbers)):
+        raise meas.MeasureError("a sample is not finite")
+    return float(numbers.mean()), float(numbers.std(ddof=1)), key, largest
+
+
+def samples(folder, bench, names):
+    """Every sample of each figure, then its mean, sigma and largest."""
+    runs = run_figures(folder).get(bench)
+    if not runs:
+        raise meas.MeasureError(f"{folder}: no runs of {bench}")
+    by_sample = {}
+    for where, figures in runs.items():
+        match = SAMPLE.match(where)
+        if not match:
+            raise meas.MeasureError(f"{where} is not a mismatch sample")
+        by_sample[int(match.group(2))] = [figure(figures, name) for name in names]
+    order = sorted(by_sample)
+    spreads = [spread({sample: by_sample[sample][index] for sample in order})
+               for index in range(len(names))]
+
+    lines = [f"{'sample':>6}" + "".join(f"{name:>16}" for name in names)]
+    lines += [f"{sample:>6}" + "".join(f"{value:16.6g}" for value in by_sample[sample])
+              for sample in order]
+    lines.append("")
+    for name, (mean, sigma, key, largest) in zip(names, spreads):
+        lines.append(f"{name}: {len(order)} samples, mean {mean:.6g}, sigma {sigma:.4g}, "
+                     f"largest {largest:.6g} (sample {key})")
+    print("\n".join(lines))
+    return 0
+
+
+# TABLE
+
+def table(folders):
+    """One column a run, one row a bench figure, over every folder given."""
+    columns = []
+    for folder in folders:
+        for bench, runs in run_figures(folder).items():
+            for where, values in runs.items():
+                columns.append((where, bench, values))
+    names = sorted({(bench, name) for _, bench, values in columns for name in values})
+    wheres = []
+    for where, _, _ in columns:
+        if where not in wheres:
+            wheres.append(where)
+
+    width = max(len(where) for where in wheres) + 2
+    label = max(len(f"{bench}.{name}") for bench, name in names) + 2
+    lines = ["figure".ljust(label) + "".join(where.rjust(width) for where in wheres)]
+    for bench, name in names:
+        cells = []
+        for where in wheres:
+            found = [values[name] for each, run_bench, values in columns
+                     if each == where and run_bench == bench and name in values]
+            cells.append(f"{found[0]:.5g}" if found else "-")
+        lines.append(f"{bench}.{name}".ljust(label) + "".join(cell.rjust(width) for cell in cells))
+    print("\n".join(lines))
+    return 0
+
+
+def main(argv):
+    try:
+        if len(argv) >= 5 and argv[1] == "samples":
+            return samples(argv[2], argv[3], argv[4:])
+        if len(argv) >= 3 and argv[1] == "table":
+            return table(argv[2:])
+    except (meas.MeasureError, OSError) as error:
+        print(f"runs.py: {error}", file=sys.stderr)
+        return 1
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
