@@ -12,9 +12,9 @@ xm_sink_p if_p gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.4
 xm_sink_n if_n gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * CMFB AMPLIFIER
-* gm/Id near 22 at 10 uA; wide so VGS stays below 0.59 V and the tail keeps 0.23 V at ss_cold
-xm_in_cm mirror cm_in tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm_in_ref gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* gm/Id near 22 at 10 uA; wide so the tail keeps 0.1 V over VDSAT at the slow corners
+xm_in_cm mirror cm_in tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm_in_ref gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 * lvt for a VSG under 0.95 V at ss_cold; short and narrow to keep the mirror pole far out
 xm_load_cm mirror mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_load_ref gate mirror supply vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
