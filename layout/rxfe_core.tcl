@@ -677,8 +677,8 @@ cap xct2 $xc $y2 $ct2_size
 cap xcc_p [expr {$xc - 23}] 166 30
 cap xcc_n [expr {$xc + 23}] 166 30 1
 foreach sg {-1 1} net {t2_a t2_b} yd [list [expr {$y34 + 2.25}] [expr {$y34 - 2.25}]] {
-    set xd [expr {$xc + $sg * 6.75}]
-    rect m2 [expr {$xc + $sg * 5.4}] [expr {$yd - 0.65}] [expr {$xc + $sg * 7.05}] [expr {$yd + 0.65}]
+    set xd [expr {$xc + $sg * 6.85}]
+    rect m2 [expr {$xc + $sg * 5.4}] [expr {$yd - 0.65}] [expr {$xc + $sg * 7.25}] [expr {$yd + 0.65}]
     via $xd $yd 2 4 0.6 0.6
     wire m4 0.8 $xd $yd $xd $y2
     set xt [expr {$sg < 0 ? [lindex [ctop xct2] 0] - 1 : [lindex [cbot xct2] 0] - 0.24}]
