@@ -16,7 +16,7 @@ xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28
 + ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 * LOAD TANK T1
-xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=12.55 l=12.55        $ fixed part, plates over 10 um keep the edge term small
+xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0        $ fixed part, plates over 10 um keep the edge term small
 xcint_a g3 t1_a sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
 xcint_b g4 t1_b sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, about four times the gate capacitance of M3
@@ -58,7 +58,7 @@ xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T2 LOAD AND COUPLING
-xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6                $ tunes T2 to 2.44 GHz with the drain and Cc loads
+xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7                $ tunes T2 to 2.44 GHz with the drain and Cc loads
 xcc_p qs_p t2_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz, bottom on T2
 xcc_n qs_n t2_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

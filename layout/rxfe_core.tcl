@@ -1,6 +1,6 @@
 # SIZES RE-SET AFTER EXTRACTION
-set ct1_size 12.55
-set ct2_size 8.6
+set ct1_size 11.0
+set ct2_size 6.7
 set m56_width 80
 
 # MATCHING
