@@ -220,7 +220,7 @@ set xe2 217.0
 # LNA INPUT
 cap xcin1 18 18 28.3 1
 cap xcin2 18 50 28.3 1
-cap xcgs 47 20 9.6
+cap xcgs 47 20 8.3
 cap xcn 47 7 5.5
 res xrg1 56 61 40
 mos xm1 nfet_01v8_lvt 70 30 10 0.15 28
