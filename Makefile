@@ -58,8 +58,12 @@ layout-png: layout
 	klayout -zz -r layout/png.py
 
 # MARGIN RECORDS
-# Outside CI. stages and headroom probe device currents, so they run on the schematic.
+# Outside CI. stages and headroom probe device currents, so they run on the
+# schematic. mismatch and crossings simulate what the configuration names, the
+# extracted core from build/layout/rxfe_core.gds (make layout), unless
+# SCHEMATIC=--schematic is given.
 .PHONY: stages headroom mismatch crossings
+SCHEMATIC ?=
 STAGE_CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := trim s11 idd pd enable cmfb_loop cg
 
@@ -77,7 +81,7 @@ headroom: setup
 
 mismatch: setup
 	@mkdir -p build/mismatch
-	signoff sim $(CONFIG) idd --corner tt --samples 30 -j 3 --out build/mismatch/run > build/mismatch/run.log
+	signoff sim $(CONFIG) idd $(SCHEMATIC) --corner tt --samples 30 -j 3 --out build/mismatch/run > build/mismatch/run.log
 	$(PYTHON) benches/runs.py samples build/mismatch/run idd idd_ma if_offset_mv if_cm_v > build/mismatch/samples.txt
 	@cat build/mismatch/samples.txt
 
@@ -85,9 +89,9 @@ mismatch: setup
 # --samples 0 runs idd once, without its mismatch samples.
 crossings: setup
 	@mkdir -p build/crossings
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --samples 0 -j 3 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner tt --at temp=-40,85 --samples 0 -j 3 --out build/crossings/tt_temp > build/crossings/tt_temp.log
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold --at vdd=1.98 --samples 0 -j 3 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner tt --at temp=-40,85 --samples 0 -j 3 --out build/crossings/tt_temp > build/crossings/tt_temp.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
 	$(PYTHON) benches/runs.py table build/crossings/ff_hot_1v62 build/crossings/ss_cold_1v98 build/crossings/tt_temp build/crossings/passives > build/crossings/table.txt
 	@cat build/crossings/table.txt
