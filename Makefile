@@ -23,7 +23,8 @@ check: setup test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The drawn core is simulated extracted in every bench, so its GDS comes first.
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

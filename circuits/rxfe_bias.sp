@@ -15,7 +15,7 @@ xnpd vb_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 p
 * A plain diode. M5 and M6 sit at 0.44 V of VSD, saturated at every corner, so
 * the VSD difference costs only channel-length modulation at L = 1 um. A
 * cascode at the quad source level went into triode at ff_hot.
-xpref vb_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
+xpref vb_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38   $ 20 uA at 0.8 of the unit width, so M5 and M6 carry 250 uA
 xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage

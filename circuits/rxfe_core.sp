@@ -63,7 +63,7 @@ xcc_p qs_p t2_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 3
 xcc_n qs_n t2_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * QUAD CURRENT SOURCES M5, M6
-xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10   $ ten bias units, 200 uA
+xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10   $ ten bias units on a reference of 0.8 unit, 250 uA
 + ad=11.6 as=13.92 pd=82.9 ps=99.48
 xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
 + ad=11.6 as=13.92 pd=82.9 ps=99.48

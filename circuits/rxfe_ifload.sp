@@ -6,8 +6,8 @@ xr_p if_p sense vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr_n sense if_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * SINKS
-* 200 uA at a VGS near 0.92 V at every corner, which keeps the reference-side
-* input device saturated at ff_hot; VDSAT at most 0.33 V, ro about 76 kohm
+* They take the quad's current, 250 uA from M5 and M6, at a VGS that keeps
+* the reference-side input device saturated at ff_hot (0.34 V over VDSAT)
 xm_sink_p if_p gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm_sink_n if_n gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
