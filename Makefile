@@ -63,7 +63,7 @@ layout-png: layout
 # schematic. mismatch and crossings simulate what the configuration names, the
 # extracted core from build/layout/rxfe_core.gds (make layout), unless
 # SCHEMATIC=--schematic is given.
-.PHONY: stages headroom mismatch crossings
+.PHONY: stages headroom mismatch crossings quad-compare
 SCHEMATIC ?=
 STAGE_CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := trim s11 idd pd enable cmfb_loop cg
@@ -96,3 +96,17 @@ crossings: setup
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
 	$(PYTHON) benches/runs.py table build/crossings/ff_hot_1v62 build/crossings/ss_cold_1v98 build/crossings/tt_temp build/crossings/passives > build/crossings/table.txt
 	@cat build/crossings/table.txt
+
+# The quad's source nodes freed at twice the LO frequency, against the design:
+# gain and transistor IIP3 at every corner, on a copy with
+# benches/quad_free_sources.patch applied, and quad_lo on the schematic.
+quad-compare: setup layout
+	@rm -rf build/quad_compare && mkdir -p build/quad_compare/free/build
+	cp -r circuits benches signoff layout build/quad_compare/free/
+	cp -r build/layout build/quad_compare/free/build/
+	cd build/quad_compare/free && patch -p1 < benches/quad_free_sources.patch
+	signoff sim $(CONFIG) cg two_tone --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/quad_compare/design > build/quad_compare/design.log
+	signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/quad_compare/design_quad_lo > build/quad_compare/design_quad_lo.log
+	cd build/quad_compare/free && signoff sim $(CONFIG) cg two_tone --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_run > ../free.log
+	cd build/quad_compare/free && signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_quad_lo > ../free_quad_lo.log
+	@for v in design free; do echo "== $$v"; grep -h -E '^(cg|two_tone|quad_lo) ' build/quad_compare/$$v.log build/quad_compare/$${v}_quad_lo.log; done | tee build/quad_compare/table.txt
