@@ -40,11 +40,12 @@ ROLES = {
     "xm_tail_1": "CMFB tail", "xm_tail_2": "CMFB tail", "xm_pd_header": "CMFB header switch",
     "xsw": "iref switch", "xnd": "NMOS reference", "xpref": "PMOS reference",
     "xnp1": "vb_p mirror", "xnp2": "vb_p mirror",
-    "xrref": "irep reference", "xrcas": "irep reference cascode", "xnr1": "vb_r mirror",
-    "xnr2": "vb_r mirror", "xrsh": "irep level shift", "xplo": "vb_lo replica",
+    "xrref": "irep reference", "xrcas": "irep reference cascode", "xnr1": "vb_r loop sink",
+    "xnr2": "vb_r loop sink", "xrsh": "irep level shift", "xplo": "vb_lo replica",
     "xnlo": "vb_lo mirror", "xrsw": "vref divider switch", "xns1": "level-shift sink, top",
     "xns2": "level-shift sink", "xns3": "level-shift sink", "xns4": "level-shift sink",
-    "xns5": "level-shift sink",
+    "xns5": "level-shift sink", "xnr3": "vb_r loop sink", "xrcg": "vb_r loop common gate",
+    "xrload": "vb_r loop load", "xrgsrc": "rgate source", "xrgdio": "rgate diode",
 }
 
 

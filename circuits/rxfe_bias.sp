@@ -21,21 +21,35 @@ xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 
 * REPLICA BRANCH SOURCE
-* irep has about 0.19 V of VSD at ss_cold, where the PMOS unit is out of saturation, so the
-* irep units have their own reference held at the irep voltage. xrsh copies V(irep) minus one
-* VSG onto the gate of xrcas, which puts the drain of xrref back at V(irep). The 1.6 uA that
-* xrsh draws comes out of the replica current.
+* irep has about 0.19 V of VSD at ss_cold, below VDSAT, so the irep units have their own
+* reference xrref, whose drain xrcas holds at V(irep) with its gate one VSG lower (xrsh). At
+* the high supply V(irep) falls up to 0.86 V below vdd, under the gate of xrref, so xrref
+* cannot close as a diode through xrcas. xrcas feeds rsum instead, which the common-gate xrcg
+* holds near 0.44 V, and xrcg passes the current error up to vb_r. The 1.6 uA of xrsh comes
+* out of the replica current, and xnr3 sinks the 1.1 uA of xrload that biases xrcg.
 xrref rda vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
-xrcas vb_r rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ weak inversion, saturated at 0.2 V
-xnr1 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
-xnr2 vb_r vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
+xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ puts rda within 8 mV of V(irep) at the slow corners
+xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
+xnr2 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
+xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.9 uA, xrload plus what the units lose at 0.44 V of VDS
+xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78   $ 1.1 uA, long so that it follows xpref over the corners
+xcr vb_r vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, dominant pole of the vb_r loop, under 2 % step overshoot
 xrpu vb_r pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
-xrsh rsh rsh irep vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78   $ xrcas density at 1.6 uA
+xrsh rsh rsh irep vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78   $ 1.6 uA
 xns1 rsh vb_n ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five NMOS units in series, 1.6 uA
 xns2 ns1 vb_n ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns3 ns2 vb_n ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns4 ns3 vb_n ns4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xrcg gate bias
+* xrgdio runs near the density of xrcg, so rsum follows rlevel, the drop across xrgres. The
+* resistor keeps it flat over the corners; an lvt diode in its place rises to 0.51 V at
+* ss_cold and leaves xrcg too little VDS.
+xrgsrc rgate vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 2.9 uA
+xrgdio rgate rgate rlevel vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrgres rlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 150 k, 0.44 V
+* irep units
 xrep1 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ten PMOS units, 200 uA
 xrep2 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep3 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -65,6 +79,9 @@ xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, 60 ns with the 7
 cw_rda rda vss 5f
 cw_vb_r vb_r vss 5f
 cw_rsh rsh vss 5f
+cw_rsum rsum vss 5f
+cw_rgate rgate vss 5f
+cw_rlevel rlevel vss 5f
 cw_ns1 ns1 vss 5f
 cw_ns2 ns2 vss 5f
 cw_ns3 ns3 vss 5f

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-requirements and the plan, and a second reading of the plan added one more
-case (13). Each row gives the failing case, its severity, what the design
-does about it and the test or run that covers it. Figures are from the
-schematic, at the corner named, in the runs listed under "Runs" below.
+requirements and the plan (cases 1 to 12), and again on the first cut's
+netlist before the core was drawn (cases 13 to 24). Our own reading of the
+plan added case 25. Each row gives the failing case, its severity, what the
+design does about it and the test or run that covers it. Each figure says
+whether it comes from the schematic or the extracted core, and the runs are
+listed under "Runs" below.
 
 .. list-table::
    :header-rows: 1
@@ -21,26 +23,30 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        puts IIP3 near -24 dBm. The -40 dBm gain tone would already reach
        quad cut-off.
      - high
-     - The quad runs at 200 uA a side into a 1 kohm load, with the stack at
-       1.4 mA. The cg bench at -40 dBm and -50 dBm gives 22.57 and
-       22.60 dB at tt, and 26.43 and 26.49 dB at ss_cold, within 0.2 dB.
-     - Runs cg and cg_small at tt. The iip3 row and the two-tone level sweep
-       are not built yet (they come with the model) and stand in
-       signoff/pending.
+     - The quad runs at 250 uA a side into a 1 kohm load, with the stack at
+       1.4 mA. On the first cut (200 uA) the cg bench at -40 dBm and
+       -50 dBm gave 22.57 and 22.60 dB at tt, and 26.43 and 26.49 dB at
+       ss_cold (schematic), within 0.2 dB. The transistor two-tone at
+       -45 dBm a tone gives -17.04 dBm at ss_cold, the worst corner
+       (extracted).
+     - Runs cg and cg_small (``make review``); row iip3_schematic from the
+       two_tone bench. The locked iip3 row reads the model, which is not
+       built yet, and stands in signoff/pending.
    * - 2
      - With a sine LO and PMOS thresholds near 1 V, both devices of a pair
        can be off at each LO crossing, which cuts the commutation gain. A
        model made from a static-LO .ac misses it.
      - high
-     - Still open. The quad is pfet_01v8_lvt with vb_lo from a replica, but
-       Cc ties each quad source node to the low common-mode impedance of
-       T2, so the node cannot follow the LO at twice its frequency and the
-       quad conducts in pulses. The lowest device current at the crossing
-       is 0.52 uA at tt and 0.06 to 2.3 uA over the corners. The
-       conversion gain still meets its row at every corner with this
-       behaviour.
-     - Bench quad_lo (``make review``, all five corners) prints
-       quad_crossover_min_ua. model_agreement is pending with the model.
+     - Kept, after a comparison. Cc ties each quad source node to the low
+       common-mode impedance of T2, so the node cannot follow the LO at
+       twice its frequency and the quad conducts in pulses (0.21 to
+       9.1 uA at the crossing over the corners, schematic). A copy with a
+       trap at 2 fLO in T2's centre tap frees the sources and conducts at
+       the crossing, but loses gain and intercept at the worst corners
+       (Corners and margins, section Quad comparison).
+     - ``make quad-compare``; bench quad_lo (``make review``, schematic)
+       prints quad_crossover_min_ua. model_agreement is pending with the
+       model.
    * - 3
      - The Miller capacitance of M1 follows the T1 tuning and moves the
        input conductance, so S11 degrades at the fast corners and at codes
@@ -56,10 +62,10 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        row.
      - high
      - Typical target 22 dB, Cint over a shunt MIM Csh so the divider is
-       MIM over MIM, T2 tuned with its loads. The gain is 22.6 dB at tt
-       and 18.9 dB at ff_hot, the worst corner.
-     - Rows conversion_gain and function at every corner. A per-stage gain
-       print at ff_hot is not built yet.
+       MIM over MIM, T2 tuned with its loads. The gain is 22.58 dB at tt
+       and 18.60 dB at ff_hot, the worst corner (extracted).
+     - Rows conversion_gain and function at every corner; ``make stages``
+       gives the gain of each stage at tt, ss_cold and ff_hot.
    * - 5
      - A one-finger replica of M1 gives sigma(I)/I near 8 %, so one of eight
        mismatch samples can pass 2.5 mA.
@@ -69,8 +75,9 @@ schematic, at the corner named, in the runs listed under "Runs" below.
        about 7.5 % for a 20 um replica, more than the plan's estimate, so the
        replica is larger than planned. The bias units are W = 8 um,
        L = 1 um (PMOS) and W = 4 um, L = 2 um (NMOS).
-     - Row supply_current over eight samples. The 30-sample run outside CI
-       has not been run.
+     - Row supply_current over eight samples. ``make mismatch`` gives
+       2.17 mA mean, 0.083 mA sigma and 2.34 mA largest over 30 samples at
+       tt (extracted).
    * - 6
      - With dominant-pole compensation sized for 65 degrees at typical, the
        pole ratio rises at -40 C and the margin drops below 60 degrees at
@@ -94,9 +101,11 @@ schematic, at the corner named, in the runs listed under "Runs" below.
      - Four time constants of enable budget are too few for 2 % of the
        current, so two cascaded 0.3 us poles take 2.6 us.
      - medium
-     - Bias time constants under 0.1 us on the M1 and replica path and
-       0.15 us elsewhere. The enable bench also prints the M1 gate error
-       1.2 us after the edge.
+     - The M1 gate bias has a time constant near 0.15 us (40.8 kohm with
+       the gate capacitance), and the quad gate bias corner is 3.7 MHz
+       (20.9 kohm). The enable bench also prints the M1 gate error 1.2 us
+       after the edge. The worst settling is 1.31 us at ss_hot
+       (extracted).
      - Row enable_settling at every corner.
    * - 9
      - Shorting iref to vss in power-down keeps the chip's 10 uA flowing,
@@ -127,6 +136,116 @@ schematic, at the corner named, in the runs listed under "Runs" below.
      - Not built yet. The fit will be made at -45 dBm per tone.
      - Comes with the model (pending).
    * - 13
+     - The gain falls about 4 dB from -40 C to 85 C at each process, NF at
+       ff_hot has 0.6 dB of margin and the transistor IIP3 at ss_cold
+       1.0 dB, before the drawn core takes its share.
+     - high
+     - Per-stage runs show that the current division at the quad sources
+       sets the intercept at every corner (the IM3 rises by 10 dB from the
+       M3, M4 drain current to the quad current at ss_cold), and that at
+       ff_hot the gain is lost in T1 and the M3, M4 gates (2.7 dB against
+       tt), the quad division (1.3 dB) and the IF load (0.8 dB). The quad
+       runs at 250 uA a side (was 200 uA), which moved the worst IIP3
+       from -17.79 to -17.04 dBm and the worst gain from 18.10 to
+       18.60 dB (extracted). A stack current that rises with temperature
+       put the ff_hot supply at 2.49 to 2.62 mA, against the 2.5 mA row,
+       and was not kept. The aims missed are listed with their attempts in
+       Corners and margins, section Aims.
+     - ``make stages``; row iip3_schematic (two_tone bench) and rows
+       conversion_gain and nf_lna_gm at every corner.
+   * - 14
+     - M5 and M6 have 0.308 V of VSD against 0.338 V of VDSAT at ff_hot.
+     - high
+     - The vb_lo replica's source resistor is 46 kohm (was 30 kohm), so M5
+       and M6 sit at about 0.44 V of VSD and keep at least 0.30 V over
+       VDSAT at every corner with the LO running (schematic). The vb_p
+       reference is a plain diode, since its cascode went into triode at
+       ff_hot.
+     - ``make headroom``.
+   * - 15
+     - The seven trim steps span 14.4 % against a 12 % corner spread, so the
+       fast corners use code 7 and the drawn core's loads push it past
+       1.5 %.
+     - high
+     - A unit of 5.6 um on a side (a step near 2.3 %) and CT1 re-sized on
+       the extracted core (11.0 um). tt picks code 3, the slow corners
+       codes 1 and 2 and the fast corners code 6, so each keeps a spare code
+       at the end that it uses. The worst residual is 1.22 % at tt
+       (extracted).
+     - trim, cg at every corner; core_tank_resonance in the drawn core's
+       own configuration.
+   * - 16
+     - Code 0 resonates near the top of the 2.1 to 2.8 GHz sweep at the fast
+       corners, and a little less capacitance takes four benches down.
+     - medium
+     - The sweep is 2.0 to 3.0 GHz. A code with no resonance inside it is
+       reported (codes_outside_sweep) and left out of the pick, and the
+       search fails when no code has one.
+     - Bench trim; tests/test_post.py and tests/test_meas.py with a code
+       outside the sweep.
+   * - 17
+     - The replica stops tracking at ff_hot. Its reference cascode is in
+       triode, and M3 at 1.36 V of VDS has a lower threshold than the
+       diode M3r, so the stack runs about 12 % high.
+     - medium
+     - REPLICA_ROW
+     - ``make headroom`` prints the stack and replica currents at every
+       corner.
+   * - 18
+     - The kit's MIM generator clamps anything over 30 um with only a
+       warning.
+     - medium
+     - Cin and Cbyp are two instances of 28.3 um each and the LO coupling
+       four of 22 um, in the schematic and the layout. LVS matches.
+     - lvs in the drawn core's configuration.
+   * - 19
+     - With the model's fault on a bench that holds three transients, CI
+       would take about 34 minutes.
+     - medium
+     - Not built yet. The model comes with two benches, model_iip3 (one
+       two-tone and the Verilator run, where the fault is aimed) and
+       model.
+     - Pending with the model; .ci/run prints its wall time.
+   * - 20
+     - Wire loads are missing on many inner nets, and the kit's MIM model
+       has no bottom-plate capacitance.
+     - medium
+     - 5 fF on every inner net of rxfe_bias and rxfe_ifload, which stay
+       schematic. The drawn core is extracted in every bench, and each MIM
+       has its bottom plate on the quieter node (Cin on lna_in, Cn on t1_b,
+       Cint on t1_a, Cc on T2, the LO coupling on the LO pins).
+     - Every bench of signoff/rxfe.toml on the extracted core.
+   * - 21
+     - The trim switches have a Q near 26, not above 40 as written.
+     - low
+     - The switches are 16, 32 and 64 um wide (4 um fingers), about 12 ohm
+       on for bit 2, a Q near 40 by that estimate, and their off
+       capacitance is counted in the span that the trim bench measures.
+     - trim and cg at the fast corners.
+   * - 22
+     - Several written reasons disagree with the kit (Csh, rg1, the M1 gate
+       time constant, the LO bias corner).
+     - low
+     - Corrected in the netlist comments and in case 8 above. Csh is about
+       four times the gate capacitance of M3, rg1 is 40.8 kohm (time
+       constant near 0.15 us), rg3, rg4 and the LO bias resistors are
+       20.9 kohm (3.7 MHz).
+     - Row enable_settling (worst 1.31 us at ss_hot, extracted).
+   * - 23
+     - Extracted devices are renumbered, so benches that probe @m...[id]
+       fail once the core's layout is in.
+     - low
+     - quad_lo, stages and headroom run with --schematic and their figures
+       are stated as schematic ones. The rows read only nets outside the
+       core.
+     - ``make review``, ``make stages``, ``make headroom``.
+   * - 24
+     - M3r drawn in the M3, M4 well would have X as its body.
+     - low
+     - M3r has a deep n-well of its own. Leaving out the deep n-well of M3
+       and M4 is the planted layout fault, which LVS must catch.
+     - lvs and the fault dnw_missing in the drawn core's configuration.
+   * - 25
      - The CMFB margin was measured with 1 pF between the IF pins, which the
        common-mode loop does not see. 2 pF from each pin to vss is also an
        allowed load and lowers the loop's output pole about fourfold.
@@ -139,8 +258,11 @@ schematic, at the corner named, in the runs listed under "Runs" below.
 Runs
 ----
 
-- The rows are judged by ``signoff run signoff/rxfe.toml`` in CI.
-- The extra review runs are ``make review``, which runs quad_lo at every
-  corner and cg and cg_small at tt and ss_cold through ``signoff sim``.
-  The figures above are from that target and from the sign-off run, on
-  the circuits of commit f3b9a5f.
+- The rows are judged by ``signoff run`` on signoff/rxfe.toml (every
+  bench on the extracted core) and signoff/rxfe_core.toml (DRC, LVS,
+  extraction and the core's tank) in CI. SIGNOFF_RUN
+- ``make stages`` and ``make headroom`` run on the schematic, ``make
+  mismatch`` and ``make quad-compare`` on the extracted core, all on
+  commit 2cd9f1e. Their tables are in Corners and margins.
+- ``make review`` runs quad_lo at every corner on the schematic and cg and
+  cg_small at tt and ss_cold.

@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause
-and the fix. Figures are from schematic runs with ``signoff sim`` at the
-state of the design when the failure was met, so later changes move some
-of them.
+Each entry is a failure met while building the design, with its cause and
+the fix. Figures are from ``signoff sim`` runs at the state of the design
+when the failure was met, on the schematic unless the entry names the
+extracted core, so later changes move some of them.
 
 Departures from the budget
 --------------------------
@@ -62,15 +62,44 @@ Supply current over its row in mismatch
    width at 0.2 mA, and the stack runs at 1.4 mA to keep the total near
    2.1 mA. M1 to replica now varies by about 5 % and irep by about 2.6 %.
 
-Quad conducts in pulses (open)
+Quad conducts in pulses (kept)
    Cc ties each quad source node to the common-mode impedance of T2, which
    is a few ohms at twice the LO frequency. The source node therefore
    cannot follow the LO, the on device takes its current in pulses near
    each LO peak, and both devices of a pair are nearly off at the crossing
-   (0.52 uA at tt). A replica for vb_lo cannot restore conduction at the
-   crossing, because the mean current of the pair is fixed by M5 and M6.
-   The conversion gain still meets its row. The fix (a source node that is
-   free at twice the LO frequency) is left for the corner work.
+   (0.52 uA at tt). A copy with the source nodes freed at twice the LO
+   frequency conducts at the crossing but gives less gain and a lower
+   intercept at the worst corners, so the pulsed quad is kept (Corners and
+   margins, section Quad comparison).
+
+Quad current sources in triode at ff_hot
+   M5 and M6 had 0.308 V of VSD against 0.338 V of VDSAT at ff_hot, so the
+   quad current followed the source voltage and M5, M6 shunted RF current
+   at the quad sources. The vb_lo replica's source resistor set the quad
+   sources 0.3 V below vdd. It is 46 kohm now (was 30 kohm), which gives
+   M5 and M6 about 0.44 V of VSD and at least 0.12 V over VDSAT at every
+   corner.
+
+Tanks pulled low by the drawn core
+   The extracted core loads both tanks more than the 25 fF wire estimates
+   did. At tt the T1 tank fell about 5.8 % and the T2 peak about 9 %. CT1
+   went from the schematic value to 11.0 um and CT2 to 6.7 um on a side,
+   sized on the extracted core, so tt picks code 3 and every corner keeps
+   a spare code at the end that it uses.
+
+Trim code out of the sweep
+   With the wider trim step, code 0 resonated near the top of the first
+   sweep (2.1 to 2.8 GHz) at the fast corners, and less capacitance took
+   it outside. The resonance finder raised an error and trim, cg,
+   product_if and noise lost their figures. The sweep is 2.0 to 3.0 GHz
+   now, and a code with no resonance inside it is reported and left out of
+   the pick. The search still fails when no code has one.
+
+Input match moved by the drawn core
+   The gate-side capacitance of the drawn core moved the input match down
+   in frequency, and the worst S11 over the band passed the -10 dB stretch
+   goal at the slow corners. C' is 8.3 um on a side now (was 9.6 um), which
+   puts the worst at -10.42 dB at ss_hot on the extracted core.
 
 Noise figure over its limit at ss_hot
    The noise bench first ran at the untrimmed code 4, where the tank sits
@@ -98,6 +127,12 @@ Swapped inputs not scored as zero
    unity crossing, so the first loop-gain script failed with an error
    instead of printing 0. The sign, gain and sense checks now come first.
 
+CMFB tail near triode at the slow corners
+   With a 40 um input pair the tail had less than 0.1 V over VDSAT at
+   ss_cold, because the pair needed a large VGS at the IF common mode. The
+   pair is 64 um wide now, which leaves 0.108 V at ss_cold, and the CMFB
+   phase margin is still lowest at ff_hot.
+
 Slow IF common-mode start-up
    The IF pins sit near vdd in power-down, so the 20 uA tail must move
    about 3.5 pC through the Miller capacitors at enable (0.13 to 0.19 us).
@@ -119,8 +154,12 @@ Plain mirror for irep out of saturation
 
 Plain diode for vb_p
    The quad sources got 169 uA at tt because the diode sat at 0.70 V of VSD
-   against 0.32 V on M5 and M6. A cascode gated from vb_lo now holds the
-   reference drain at the quad source level.
+   against 0.32 V on M5 and M6, and a cascode gated from vb_lo then held
+   the reference drain at the quad source level. Once M5 and M6 moved to
+   0.44 V of VSD, that cascode went into triode at ff_hot and one of eight
+   mismatch samples drew 2.44 mA. The reference is a plain diode again,
+   and the VSD difference now costs only channel-length modulation at
+   L = 1 um (eight samples at most 2.29 mA).
 
 Integration noise in a settling figure
    With trapezoidal integration the irep current alternated by 1 % from
@@ -139,3 +178,11 @@ Power-down with the LO running (open)
    the LO stopped to 0.71 uA with it running (limit 2 uA). The gate also
    reaches 0.6 V above vdd, which needs an oxide-stress check. A power-down
    level for vb_lo near vdd/2 is the likely fix.
+
+Layout
+------
+
+Contact cuts lost off grid
+   Magic writes no cut for a contact that lies off the 0.01 um grid, and it
+   gives no warning, which left an open in an early drawing. Every contact in
+   layout/rxfe_core.tcl is snapped to the grid now.
