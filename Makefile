@@ -14,7 +14,7 @@ setup:
 
 # MAIN JOB
 # The whole circuit at typical: trim search, then the 2 MHz product IF.
-gain: setup
+gain: setup layout
 	signoff sim $(CONFIG) product_if --corner tt
 
 # TESTS
@@ -36,7 +36,7 @@ pending:
 	@cat signoff/pending
 
 # TRIM SEARCH
-trim: setup
+trim: setup layout
 	@mkdir -p build
 	signoff sim $(CONFIG) trim --corner $(subst $(space),$(comma),$(CORNERS)) --out build/trim > build/trim.log
 	@sed -n 's/^trim \([a-z_]*\):.*\(trim_code=[0-9]*\).*/\1 \2/p' build/trim.log | tee build/trim.codes
@@ -44,7 +44,7 @@ trim: setup
 
 # DESIGN REVIEW RUNS
 # quad_lo probes the quad's device currents, which only the schematic keeps.
-review: setup
+review: setup layout
 	signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) --out build/review/quad_lo
 	signoff sim $(CONFIG) cg cg_small --corner tt,ss_cold --out build/review/gain
 
@@ -80,7 +80,7 @@ headroom: setup
 	$(PYTHON) benches/headroom.py table build/headroom/run > build/headroom/table.txt
 	@cat build/headroom/table.txt
 
-mismatch: setup
+mismatch: setup layout
 	@mkdir -p build/mismatch
 	signoff sim $(CONFIG) idd $(SCHEMATIC) --corner tt --samples 30 -j 3 --out build/mismatch/run > build/mismatch/run.log
 	$(PYTHON) benches/runs.py samples build/mismatch/run idd idd_ma if_offset_mv if_cm_v > build/mismatch/samples.txt
@@ -88,7 +88,7 @@ mismatch: setup
 
 # The passive crossings need corners of their own, in benches/crossings.toml.
 # --samples 0 runs idd once, without its mismatch samples.
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold --at vdd=1.98 --samples 0 -j 3 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log

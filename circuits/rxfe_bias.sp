@@ -34,7 +34,7 @@ xnr2 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.9 uA, xrload plus what the units lose at 0.44 V of VDS
 xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78   $ 1.1 uA, long so that it follows xpref over the corners
-xcr vb_r vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, dominant pole of the vb_r loop, under 2 % step overshoot
+xcr vb_r vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, dominant pole of the vb_r loop; to vdd so a supply step reaches the irep gates too
 xrpu vb_r pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 xrsh rsh rsh irep vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78   $ 1.6 uA
 xns1 rsh vb_n ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five NMOS units in series, 1.6 uA
