@@ -63,7 +63,7 @@ layout-png: layout
 # schematic. mismatch and crossings simulate what the configuration names, the
 # extracted core from build/layout/rxfe_core.gds (make layout), unless
 # SCHEMATIC=--schematic is given.
-.PHONY: stages headroom mismatch crossings quad-compare
+.PHONY: stages headroom mismatch crossings quad-compare bias-loop
 SCHEMATIC ?=
 STAGE_CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := trim s11 idd pd enable cmfb_loop cg
@@ -96,6 +96,16 @@ crossings: setup layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
 	$(PYTHON) benches/runs.py table build/crossings/ff_hot_1v62 build/crossings/ss_cold_1v98 build/crossings/tt_temp build/crossings/passives > build/crossings/table.txt
 	@cat build/crossings/table.txt
+
+# The vb_r loop of rxfe_bias alone, at the corners and at the two supply
+# crossings.
+bias-loop: setup
+	@mkdir -p build/bias_loop
+	signoff sim $(CONFIG) bias_loop --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/bias_loop/corners > build/bias_loop/corners.log
+	signoff sim $(CONFIG) bias_loop --schematic --corner ff_hot --at vdd=1.62 --out build/bias_loop/ff_hot_1v62 > build/bias_loop/ff_hot_1v62.log
+	signoff sim $(CONFIG) bias_loop --schematic --corner ss_cold --at vdd=1.98 --out build/bias_loop/ss_cold_1v98 > build/bias_loop/ss_cold_1v98.log
+	$(PYTHON) benches/runs.py table build/bias_loop/corners build/bias_loop/ff_hot_1v62 build/bias_loop/ss_cold_1v98 > build/bias_loop/table.txt
+	@cat build/bias_loop/table.txt
 
 # The quad's source nodes freed at twice the LO frequency, against the design:
 # gain and transistor IIP3 at every corner, on a copy with

@@ -69,6 +69,23 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+def gain_margin(frequency, loop):
+    """Lowest margin in dB over every crossing of -180 degrees (modulo 360), and its frequency."""
+    magnitude_db, phase_deg = bode(frequency, loop)
+    turns = np.floor((phase_deg + 180.0) / 360.0)
+    crossings = np.nonzero(turns[:-1] != turns[1:])[0]
+    if len(crossings) == 0:
+        raise meas.MeasureError("the phase does not reach -180 degrees in the sweep")
+    margins = []
+    for k in crossings:
+        level = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+        share = (phase_deg[k] - level) / (phase_deg[k] - phase_deg[k + 1])
+        gain = magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k])
+        log_frequency = np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])
+        margins.append((-gain, 10 ** log_frequency))
+    return min(margins)
+
+
 def evaluate_case(frequency, loop):
     magnitude_db, phase_deg = bode(frequency, loop)
     case = {

@@ -2,10 +2,12 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
+import loopgain
 import meas
 
 TANK_TARGET = 2.44e9
@@ -174,8 +176,123 @@ def quad_lo(folder):
     emit("quad_peak_ua", float(currents[settled].max()) * 1e6)
 
 
+# VB_R LOOP
+
+OPEN_COPY = "rxfe_bias_open"
+GATE_PORT = "vb_r_gate"
+LOOP_CHECK = 1e3  # Hz
+SETTLE_BAND = 0.02
+RAMP_START = 0.0
+RAMP_FINAL_WINDOW = 5e-6
+PD_EDGE = 1e-6
+PD_FINAL_WINDOW = 1e-6
+
+
+def subckt_lines(path, name):
+    """Lines of one subcircuit as lower-case words, less comments, continuations joined."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise meas.MeasureError(f"{path}: cannot read ({error})") from None
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r"\s+(\$\s|;).*", "", line).strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += line[1:].split()
+        else:
+            lines.append(line.split())
+
+    starts = [index for index, words in enumerate(lines)
+              if words[0] == ".subckt" and len(words) > 1 and words[1] == name]
+    if len(starts) != 1:
+        raise meas.MeasureError(f"{path}: {len(starts)} definitions of {name}, expected 1")
+    for stop in range(starts[0] + 1, len(lines)):
+        if lines[stop][0] == ".ends":
+            return lines[starts[0]:stop + 1]
+    raise meas.MeasureError(f"{path}: {name} has no .ends")
+
+
+def opened(cell):
+    """The cell as the open copy must read: every gate on vb_r moved to its own port."""
+    header, *body = cell
+    lines = [[".subckt", OPEN_COPY, *header[2:], "vb_r", GATE_PORT]]
+    moved = 0
+    for words in body:
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0] == ".ends":
+            words = [".ends", OPEN_COPY] if len(words) > 1 else words
+        elif words[0].startswith("x") and len(nodes) == 5 and "fet" in nodes[4] and nodes[1] == "vb_r":
+            words = [words[0], words[1], GATE_PORT, *words[3:]]
+            moved += 1
+        lines.append(words)
+    if moved == 0:
+        raise meas.MeasureError("rxfe_bias has no gate on vb_r, so there is no loop to open")
+    return lines
+
+
+def check_open_copy(folder):
+    cell = subckt_lines(os.path.join(folder, "cells.spice"), "rxfe_bias")
+    copy = subckt_lines(os.path.join(folder, "run.sp"), OPEN_COPY)
+    expected = opened(cell)
+    for index in range(max(len(expected), len(copy))):
+        want = " ".join(expected[index]) if index < len(expected) else "nothing"
+        have = " ".join(copy[index]) if index < len(copy) else "nothing"
+        if want != have:
+            raise meas.MeasureError(
+                f"{OPEN_COPY} is no longer rxfe_bias opened at vb_r: line {index + 1} reads"
+                f" '{have}', the cell gives '{want}'")
+
+
+def irep_record(folder, name):
+    data = meas.read_wrdata(os.path.join(folder, name), 4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise meas.MeasureError(f"{name}: the two time columns differ")
+    return data[:, 0], data[:, 1]
+
+
+def bias_loop(folder):
+    check_open_copy(folder)
+
+    # loop gain
+    frequency, loop = loopgain.read_loop(os.path.join(folder, "loop_gain"))
+    magnitude_db, phase_deg = loopgain.bode(frequency, loop)
+    gain_1k = loopgain.value_at(frequency, magnitude_db, LOOP_CHECK)
+    phase_1k = loopgain.value_at(frequency, phase_deg, LOOP_CHECK)
+    if math.cos(math.radians(phase_1k)) <= 0:
+        raise meas.MeasureError(f"positive feedback at 1 kHz, phase {phase_1k:.0f} degrees")
+    phase_margin, unity = loopgain.phase_margin(frequency, loop)
+    gain_margin, _ = loopgain.gain_margin(frequency, loop)
+
+    # start-up
+    time, irep = irep_record(folder, "ramp")
+    ramp_settle = meas.settle_time(time, irep, RAMP_START, band=SETTLE_BAND,
+                                   final_window=RAMP_FINAL_WINDOW)
+    ramp_final = meas.mean_over(time, irep, time[-1] - RAMP_FINAL_WINDOW, time[-1])
+    time, irep = irep_record(folder, "enable")
+    enable_settle = meas.settle_time(time, irep, PD_EDGE, band=SETTLE_BAND,
+                                     final_window=PD_FINAL_WINDOW)
+    enable_final = meas.mean_over(time, irep, time[-1] - PD_FINAL_WINDOW, time[-1])
+
+    # A ramp that ends in another state has not started up, however fast it settled.
+    if abs(ramp_final - enable_final) > SETTLE_BAND * abs(enable_final):
+        raise meas.MeasureError(
+            f"the supply ramp ends at {ramp_final * 1e6:.1f} uA of irep, the enable run at"
+            f" {enable_final * 1e6:.1f} uA")
+
+    emit("pm_deg", phase_margin)
+    emit("gm_db", gain_margin)
+    emit("unity_mhz", unity / 1e6)
+    emit("gain_1k_db", gain_1k)
+    emit("ramp_settle_us", ramp_settle * 1e6)
+    emit("enable_settle_us", enable_settle * 1e6)
+    emit("irep_ua", enable_final * 1e6)
+
+
 BENCHES = {"trim": trim, "s11": s11, "idd": idd, "pd": pd, "enable": enable,
-           "noise": noise, "quad_lo": quad_lo}
+           "noise": noise, "quad_lo": quad_lo, "bias_loop": bias_loop}
 
 
 def main(argv):

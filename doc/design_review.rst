@@ -188,7 +188,14 @@ listed under "Runs" below.
        triode, and M3 at 1.36 V of VDS has a lower threshold than the
        diode M3r, so the stack runs about 12 % high.
      - medium
-     - REPLICA_ROW
+     - The irep reference closes through a common-gate loop (xrcg on a new
+       node rsum) instead of a diode through its cascode, so the cascode
+       keeps at least 0.51 V over VDSAT at every corner and the replica
+       current stays within -1.7 % and +0.7 % of tt (it was 4.9 % high at
+       ff_hot). M1 over the replica is still 7.46 at ff_hot against 6.96 at
+       tt, from the DIBL of M3. Lengthening M3, M4 and M3r would change the
+       drawn core and the Cint, Csh divider, so it is left, and the supply
+       row covers the 8 % of extra stack current (schematic figures).
      - ``make headroom`` prints the stack and replica currents at every
        corner.
    * - 18
@@ -254,6 +261,76 @@ listed under "Runs" below.
        states both. cmfb_loop runs both load cases and reports the lower
        margin (the grounded load is the lower at every corner).
      - Row cmfb_stability, through the cmfb_loop bench.
+
+Review of the vb_r loop
+-----------------------
+
+The common-gate loop of case 17 was read by a reviewer with no part in it,
+on commit 0b35628, with decks of rxfe_bias alone (the
+core's replica devices as its load) and copies of the benches' decks. The
+figures below come from those decks, which are not part of the project;
+``make bias-loop`` is the project's own record of the loop's margin and
+start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Figure
+     - Action
+   * - A supply step of 0.1 V in 5 ns, with the loop capacitor xcr from
+       vb_r to vss
+     - medium
+     - irep peaked 31 to 54 % high (ss_cold the worst) and settled in 74 to
+       97 ns, against 3 to 13 % before the loop. The whole circuit's supply
+       current peaked 17.4 % high at ss_cold.
+     - xcr returns to vdd (commit 0e54e79), so the irep gates move with
+       their sources. The reviewer's deck with that change gave 1.6 to
+       14.9 % and at most 21 ns.
+   * - Supply to irep at 10 MHz
+     - low
+     - -63.0 dB at ss_cold with xcr to vss, -69.6 dB with xcr to vdd. No row
+       covers it.
+     - The same change.
+   * - Margin and start-up records of the loop
+     - medium
+     - The loop's own margin and start-up were not recorded with the change.
+     - ``make bias-loop``, at every corner and at the two supply crossings.
+   * - Where to break the loop
+     - low
+     - Breaking only the gate of xrref leaves a local path through the irep
+       units, xrsh and xrcas closed and reads as positive feedback.
+     - The bench breaks vb_r ahead of all eleven gates.
+   * - Recovery from vb_r near vss
+     - low
+     - Only xrload's 1.1 uA pulls vb_r up, so from vb_r at 0 irep takes
+       0.30 to 0.88 us to settle. Neither enable nor a supply ramp reaches
+       that state.
+     - None.
+   * - Enable settling, ss_cold
+     - low
+     - 1.338 us, against 1.27 us before the loop and the 1.5 us aim.
+     - None.
+   * - Power-down leakage, ff_hot, LO stopped
+     - none
+     - 0.374 uA, 5 nA more than before.
+     - None.
+   * - Headroom of the new devices, five corners and both supply crossings
+     - none
+     - At least 0.198 V over VDSAT (xnr3 at ff, 85 C, 1.62 V).
+     - None.
+   * - Supply current, extracted core
+     - none
+     - 2.323 mA at ff_hot, 2.139 to 2.360 mA over eight samples at tt.
+     - None.
+
+The loop had at least 70.6 degrees of phase margin and 21.1 dB of gain
+margin, with its unity-gain frequency from 12 to 23 MHz, at the five
+corners and both crossings. A supply ramp from 0 in 10 us and the pd edge
+started it at every corner, and forced bad states (vb_r at vdd, or at
+vss) recovered.
 
 Runs
 ----

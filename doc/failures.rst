@@ -14,12 +14,11 @@ Departures from the budget
   budget of 22 dB at tt still holds (22.6 dB).
 - M1 and M3, M4 are lvt devices with gm near 27 mS and 12 mS (budget 21 mS
   and 9 mS), for headroom.
-- The bias block draws about 58 uA of its own (budget 40 uA), because irep
-  has its own reference and level shift to hold its current at 0.19 V of
-  headroom at ss_cold.
-- The quad takes about 215 uA a side at tt (budget 200 uA), because M5 and
-  M6 sit at a different VSD from their reference while the quad conducts
-  in pulses.
+- The bias block draws about 64 uA of its own (budget 40 uA), because irep
+  has its own reference, level shift and regulation loop to hold its
+  current at 0.19 V of headroom at ss_cold and at the high supply.
+- The quad takes about 250 uA a side (budget 200 uA), which raised the
+  transistor IIP3 at ss_cold by 0.75 dB for 0.09 mA of supply at tt.
 
 Core
 ----
@@ -160,6 +159,20 @@ Plain diode for vb_p
    mismatch samples drew 2.44 mA. The reference is a plain diode again,
    and the VSD difference now costs only channel-length modulation at
    L = 1 um (eight samples at most 2.29 mA).
+
+Replica reference cascode in triode at the high supply
+   xrcas held the drain of the irep reference at V(irep) while xrref was
+   closed as a diode through it. At 1.98 V, V(irep) sits up to 0.86 V below
+   vdd and under the gate of xrref, so xrcas went into triode (-0.37 V
+   over VDSAT at ff_hot) and the replica ran 4.9 % high. xrcas now feeds a
+   node that a common-gate device holds near 0.44 V, and that device
+   closes the loop to vb_r.
+
+Supply step through the loop capacitor
+   The vb_r loop's 0.5 pF first went from vb_r to vss, so a 0.1 V supply
+   step in 5 ns appeared across the gates of the irep units and irep
+   peaked 54 % high at ss_cold. The capacitor returns to vdd now, which
+   keeps the peak under 15 %.
 
 Integration noise in a settling figure
    With trapezoidal integration the irep current alternated by 1 % from

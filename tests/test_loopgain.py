@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import loopgain
+import meas
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "loopgain.py"
@@ -148,6 +149,45 @@ def test_lowest_of_several_crossings():
     margin, crossover = loopgain.phase_margin(FREQUENCY, loop)
     assert margin < -60
     assert crossover > 1e8
+
+
+# GAIN MARGIN
+
+def three_pole(dc_gain, pole, sweep=FREQUENCY):
+    """Three equal poles: the phase is -180 degrees at sqrt(3) times the pole, where |T| is dc_gain/8."""
+    return dc_gain / (1 + 1j * sweep / pole) ** 3
+
+
+@pytest.mark.parametrize("dc_gain", [2.5, 5.0])
+def test_three_pole_gain_margin(dc_gain):
+    margin, crossing = loopgain.gain_margin(FREQUENCY, three_pole(dc_gain, 1e6))
+    assert margin == pytest.approx(20 * math.log10(8 / dc_gain), abs=0.05)
+    assert crossing == pytest.approx(math.sqrt(3) * 1e6, rel=0.01)
+
+
+def test_gain_margin_of_a_gain_above_unity_is_negative():
+    margin, _ = loopgain.gain_margin(FREQUENCY, three_pole(16.0, 1e6))
+    assert margin == pytest.approx(-6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("first_db, second_db", [(-10.0, -20.0), (-20.0, -10.0)])
+def test_lower_gain_margin_picked(first_db, second_db):
+    # phase falling 120 degrees a decade from 0, through -180 at 31.6 kHz and
+    # -540 at 31.6 MHz, with the gain linear in log f between the two
+    sweep = np.logspace(3, 9, 241)
+    decades = np.log10(sweep) - 3
+    phase = np.radians(-120.0 * decades)
+    magnitude_db = first_db + (second_db - first_db) * (decades - 1.5) / 3
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * phase)
+    margin, crossing = loopgain.gain_margin(sweep, loop)
+    assert margin == pytest.approx(10.0, abs=1e-6)
+    expected = 10 ** 4.5 if first_db > second_db else 10 ** 7.5
+    assert crossing == pytest.approx(expected, rel=1e-6)
+
+
+def test_phase_short_of_minus_180_fails():
+    with pytest.raises(meas.MeasureError):
+        loopgain.gain_margin(FREQUENCY, two_pole(1e3, 10e3, 100e6))
 
 
 # GATES THAT FORCE ZERO

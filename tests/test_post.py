@@ -448,3 +448,147 @@ def test_quad_lo_too_few_crossings(tmp_path):
 
 def test_quad_lo_missing(tmp_path):
     failed(run_post(tmp_path, "quad_lo"))
+
+
+# VB_R LOOP
+
+LOOP_SWEEP = np.logspace(3, 9, 241)  # the deck's sweep, 40 points a decade
+LOOP_GAIN = 1800.0
+LOOP_DOMINANT = 10e3  # Hz
+LOOP_SECOND = 100e6  # Hz, two poles
+RAMP_TIME = np.linspace(0, 30e-6, 6001)
+PD_TIME = np.linspace(0, 6e-6, 6001)
+IREP = 200e-6
+
+
+def vb_r_loop(freq, sign=1.0):
+    s = 1j * np.asarray(freq)
+    return sign * LOOP_GAIN / ((1 + s / LOOP_DOMINANT) * (1 + s / LOOP_SECOND) ** 2)
+
+
+def loop_lag_deg(freq):
+    return math.degrees(math.atan(freq / LOOP_DOMINANT) + 2 * math.atan(freq / LOOP_SECOND))
+
+
+def falling_root(function, low, high):
+    """Where function goes from positive to negative, by bisection on log f."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def vb_r_loop_figures():
+    unity = falling_root(lambda freq: abs(vb_r_loop(freq)) - 1, 1e3, 1e9)
+    crossing = falling_root(lambda freq: 180 - loop_lag_deg(freq), 1e3, 1e9)
+    return {"pm_deg": 180 - loop_lag_deg(unity),
+            "gm_db": -20 * math.log10(abs(vb_r_loop(crossing))),
+            "unity_mhz": unity / 1e6,
+            "gain_1k_db": 20 * math.log10(abs(vb_r_loop(1e3)))}
+
+
+def rising(time, edge, tau, final=IREP):
+    elapsed = np.clip(time - edge, 0, None)
+    return final * (1 - np.exp(-elapsed / tau))
+
+
+def rising_settle(time, edge, tau, window, final=IREP):
+    """Last exit from 2 % below the mean over the record's last window."""
+    stop = time[-1] - edge
+    start = stop - window
+    mean = final * (1 - tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / window)
+    return -tau * math.log(1 - 0.98 * mean / final), mean
+
+
+def write_bias_loop(folder, loop=None, ramp_tau=2e-6, ramp_final=IREP, enable_tau=50e-9):
+    write_sweep(folder / "loop_gain", LOOP_SWEEP, vb_r_loop(LOOP_SWEEP) if loop is None else loop)
+    write_record(folder / "ramp", RAMP_TIME, rising(RAMP_TIME, 0.0, ramp_tau, ramp_final),
+                 1.1e-3 * RAMP_TIME / RAMP_TIME[-1])
+    write_record(folder / "enable", PD_TIME, rising(PD_TIME, 1e-6, enable_tau),
+                 np.full(PD_TIME.size, 1.1e-3))
+    (folder / "cells.spice").write_text((ROOT / "circuits" / "rxfe_bias.sp").read_text())
+    (folder / "run.sp").write_text((ROOT / "benches" / "bias_loop.sp").read_text())
+
+
+def test_bias_loop_figures(tmp_path):
+    write_bias_loop(tmp_path)
+    values = figures(run_post(tmp_path, "bias_loop"))
+    expected = vb_r_loop_figures()
+    ramp_settle, _ = rising_settle(RAMP_TIME, 0.0, 2e-6, 5e-6)
+    enable_settle, enable_final = rising_settle(PD_TIME, 1e-6, 50e-9, 1e-6)
+    assert expected["pm_deg"] == pytest.approx(70.2, abs=0.1)
+    assert expected["gm_db"] == pytest.approx(20.9, abs=0.1)
+    assert ramp_settle == pytest.approx(2e-6 * math.log(50), rel=1e-3)
+    assert values == {"pm_deg": pytest.approx(expected["pm_deg"], abs=0.3),
+                      "gm_db": pytest.approx(expected["gm_db"], abs=0.1),
+                      "unity_mhz": pytest.approx(expected["unity_mhz"], rel=0.01),
+                      "gain_1k_db": pytest.approx(expected["gain_1k_db"], abs=0.01),
+                      "ramp_settle_us": pytest.approx(ramp_settle * 1e6, rel=1e-3),
+                      "enable_settle_us": pytest.approx(enable_settle * 1e6, rel=1e-3),
+                      "irep_ua": pytest.approx(enable_final * 1e6, rel=1e-6)}
+
+
+def test_bias_loop_positive_feedback(tmp_path):
+    write_bias_loop(tmp_path, loop=vb_r_loop(LOOP_SWEEP, sign=-1.0))
+    assert "positive feedback" in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_phase_short_of_minus_180(tmp_path):
+    write_bias_loop(tmp_path, loop=LOOP_GAIN / (1 + 1j * LOOP_SWEEP / LOOP_DOMINANT))
+    assert "-180 degrees" in failed(run_post(tmp_path, "bias_loop"))
+
+
+@pytest.mark.parametrize("ramp_final", [0.5 * IREP, 1.05 * IREP])
+def test_bias_loop_ramp_ends_elsewhere(tmp_path, ramp_final):
+    write_bias_loop(tmp_path, ramp_final=ramp_final)
+    assert "supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_ramp_not_settled(tmp_path):
+    write_bias_loop(tmp_path, ramp_tau=20e-6)
+    assert "not settled" in failed(run_post(tmp_path, "bias_loop"))
+
+
+@pytest.mark.parametrize("name", ["loop_gain", "ramp", "enable", "cells.spice", "run.sp"])
+def test_bias_loop_missing(tmp_path, name):
+    write_bias_loop(tmp_path)
+    (tmp_path / name).unlink()
+    assert name in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_garbled_record(tmp_path):
+    write_bias_loop(tmp_path)
+    write_wrdata(tmp_path / "enable", [PD_TIME, rising(PD_TIME, 1e-6, 50e-9), PD_TIME])
+    failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_time_columns_differ(tmp_path):
+    write_bias_loop(tmp_path)
+    current = rising(RAMP_TIME, 0.0, 2e-6)
+    write_wrdata(tmp_path / "ramp", [RAMP_TIME, current, RAMP_TIME * 1.001, current])
+    assert "time columns" in failed(run_post(tmp_path, "bias_loop"))
+
+
+@pytest.mark.parametrize("file, old, new", [
+    ("run.sp", "xrep10 irep vb_r_gate", "xrep10 irep vb_r"),
+    ("run.sp", "xcr vb_r vdd sky130_fd_pr__cap_mim_m3_1 w=16", "xcr vb_r vdd sky130_fd_pr__cap_mim_m3_1 w=20"),
+    ("cells.spice", "xcr vb_r vdd", "xcr vb_r vss"),
+    ("cells.spice", "xrep10 irep vb_r vdd vdd", "xrep10 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1\n"
+                                               "xrep11 irep vb_r vdd vdd"),
+])
+def test_bias_loop_open_copy_out_of_step(tmp_path, file, old, new):
+    write_bias_loop(tmp_path)
+    text = (tmp_path / file).read_text()
+    assert text.count(old) == 1
+    (tmp_path / file).write_text(text.replace(old, new))
+    assert "rxfe_bias_open" in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_cell_without_gates_on_vb_r(tmp_path):
+    write_bias_loop(tmp_path)
+    text = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(text.replace(" vb_r ", " vb_x "))
+    assert "no gate on vb_r" in failed(run_post(tmp_path, "bias_loop"))

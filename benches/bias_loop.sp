@@ -1,0 +1,172 @@
+rxfe_bias vb_r regulation loop: loop gain, supply ramp and enable
+.param acv=1 aci=0 supply_start=1 pd_start=0 pd_time=1u
+.include $ROOT/circuits/rxfe_bias.sp
+
+* CORE LOAD
+* The replica branch of rxfe_core on irep (xm1r, xm3r, xcrep and the power-down
+* pulls), and M5, M6 as the gate load on vb_p at their 0.44 V of VSD.
+.subckt core_load irep vb_p pd vdd vss
+xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm3r irep irep rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcrep irep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmpd_gm irep pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+vqs vdd qs dc 0.44
+xm5 qs vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
++ ad=11.6 as=13.92 pd=82.9 ps=99.48
+xm6 qs vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
++ ad=11.6 as=13.92 pd=82.9 ps=99.48
+.ends core_load
+
+* IREF
+* The harness's PMOS mirror, so the pin sees real compliance while the supply
+* ramps.
+.subckt iref_mirror out vdd vss
+iref_set ref_gate vss dc 10u
+xref_diode ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_out out ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends iref_mirror
+
+* SUPPLY AND POWER-DOWN
+* Ammeters on the cell's vdd and iref pins only, as in the harness; the loads
+* and the mirror draw from vdd ahead of them.
+vsupply vdd 0 pwl(0 {supply_start*vdd} 10u {vdd})
+vmeas_vdd vdd vdd_pin 0
+vpd pd 0 pwl(0 {pd_start*vdd} {pd_time} {pd_start*vdd} {pd_time+1n} 0)
+
+* CELL
+xmirror iref_src vdd 0 iref_mirror
+vmeas_iref iref_src iref 0
+xdut iref pd pdb vb_n vb_p vb_lo vref irep vdd_pin 0 rxfe_bias
+vmeas_irep irep irep_load 0
+xload irep_load vb_p pd vdd 0 core_load
+cw_irep irep 0 5f
+cw_vb_p vb_p 0 5f
+cw_vb_n vb_n 0 5f
+cw_pdb pdb 0 5f
+
+* OPEN COPY
+* signoff supplies rxfe_bias whole, and its vb_r net cannot be split from
+* outside. So the loop gain runs on this copy, which takes the eleven gates on
+* vb_r (xrref, xrep1 to xrep10) out to their own port vb_r_gate and leaves the
+* rest as drawn. Opening xrref alone would leave the path through the irep
+* units, xrsh and xrcas closed. The post script fails the run if the copy and
+* the supplied cell differ in anything else, so edit the copy with the cell.
+.subckt rxfe_bias_open iref pd pdb vb_n vb_p vb_lo vref irep vdd vss vb_r vb_r_gate
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw vb_n pd iref iref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd vb_n vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpd vb_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpref vb_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnp2 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrref rda vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr2 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xcr vb_r vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrpu vb_r pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsh rsh rsh irep vdd sky130_fd_pr__pfet_01v8_lvt w=2.6 l=1 nf=1 ad=0.75 as=0.75 pd=5.78 ps=5.78
+xns1 rsh vb_n ns1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 ns1 vb_n ns2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 ns2 vb_n ns3 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 ns3 vb_n ns4 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrgsrc rgate vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xrgdio rgate rgate rlevel vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrgres rlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrep1 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep2 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep3 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep4 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep5 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep6 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep7 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep8 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep9 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep10 irep vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=46
+xplo vb_lo vb_lo losrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlo vb_lo vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xlpu vb_lo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrr1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrr2 vref rbot vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrsw rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+cw_rda rda vss 5f
+cw_vb_r vb_r vss 5f
+cw_rsh rsh vss 5f
+cw_rsum rsum vss 5f
+cw_rgate rgate vss 5f
+cw_rlevel rlevel vss 5f
+cw_ns1 ns1 vss 5f
+cw_ns2 ns2 vss 5f
+cw_ns3 ns3 vss 5f
+cw_ns4 ns4 vss 5f
+cw_losrc losrc vss 5f
+cw_rbot rbot vss 5f
+.ends rxfe_bias_open
+
+xopen_mirror open_iref_src vdd 0 iref_mirror
+vopen_iref open_iref_src open_iref 0
+xopen open_iref open_pd open_pdb open_vb_n open_vb_p open_vb_lo open_vref open_irep
++ vdd 0 drive gates rxfe_bias_open
+xopen_load open_irep open_vb_p open_pd vdd 0 core_load
+vopen_pd open_pd 0 0
+copen_irep open_irep 0 5f
+copen_vb_p open_vb_p 0 5f
+copen_vb_n open_vb_n 0 5f
+copen_pdb open_pdb 0 5f
+
+* LOOP BREAK
+* Voltage and current injected in turn between the drive side of vb_r (xrcg,
+* xrload, xcr) and the gates.
+vinj gates drive dc 0 ac {acv}
+iinj 0 drive dc 0 ac {aci}
+
+.control
+set num_threads=1
+
+* LOOP GAIN
+ac dec 40 1k 1g
+let voltage_ratio = -v(drive)/v(gates)
+alterparam acv=0
+alterparam aci=1
+reset
+ac dec 40 1k 1g
+let gate_current = -i(vinj)
+let current_ratio = (1 - gate_current)/gate_current
+let voltage_ratio = ac1.voltage_ratio
+* Middlebrook's combination, exact whatever the impedances on either side
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+wrdata loop_gain loop
+
+* SUPPLY RAMP
+alterparam aci=0
+alterparam supply_start=0
+reset
+tran 5n 30u 0 5n
+let isupply = i(vmeas_vdd) + i(vmeas_iref)
+wrdata ramp i(vmeas_irep) isupply
+
+* ENABLE
+alterparam supply_start=1
+alterparam pd_start=1
+reset
+tran 1n 6u 0 1n
+let isupply = i(vmeas_vdd) + i(vmeas_iref)
+wrdata enable i(vmeas_irep) isupply
+.endc
+.end
