@@ -27,7 +27,7 @@ listed under "Runs" below.
        1.4 mA. On the first cut (200 uA) the cg bench at -40 dBm and
        -50 dBm gave 22.57 and 22.60 dB at tt, and 26.43 and 26.49 dB at
        ss_cold (schematic), within 0.2 dB. The transistor two-tone at
-       -45 dBm a tone gives -17.04 dBm at ss_cold, the worst corner
+       -45 dBm a tone gives -17.10 dBm at ss_cold, the worst corner
        (extracted).
      - Runs cg and cg_small (``make review``); row iip3_schematic from the
        two_tone bench. The locked iip3 row reads the model, which is not
@@ -63,7 +63,7 @@ listed under "Runs" below.
      - high
      - Typical target 22 dB, Cint over a shunt MIM Csh so the divider is
        MIM over MIM, T2 tuned with its loads. The gain is 22.58 dB at tt
-       and 18.60 dB at ff_hot, the worst corner (extracted).
+       and 18.33 dB at ff_hot, the worst corner (extracted).
      - Rows conversion_gain and function at every corner; ``make stages``
        gives the gain of each stage at tt, ss_cold and ff_hot.
    * - 5
@@ -76,7 +76,7 @@ listed under "Runs" below.
        replica is larger than planned. The bias units are W = 8 um,
        L = 1 um (PMOS) and W = 4 um, L = 2 um (NMOS).
      - Row supply_current over eight samples. ``make mismatch`` gives
-       2.17 mA mean, 0.083 mA sigma and 2.34 mA largest over 30 samples at
+       2.18 mA mean, 0.086 mA sigma and 2.36 mA largest over 30 samples at
        tt (extracted).
    * - 6
      - With dominant-pole compensation sized for 65 degrees at typical, the
@@ -104,7 +104,7 @@ listed under "Runs" below.
      - The M1 gate bias has a time constant near 0.15 us (40.8 kohm with
        the gate capacitance), and the quad gate bias corner is 3.7 MHz
        (20.9 kohm). The enable bench also prints the M1 gate error 1.2 us
-       after the edge. The worst settling is 1.31 us at ss_hot
+       after the edge. The worst settling is 1.36 us at ss_cold
        (extracted).
      - Row enable_settling at every corner.
    * - 9
@@ -148,8 +148,9 @@ listed under "Runs" below.
        runs at 250 uA a side (was 200 uA), which moved the worst IIP3
        from -17.79 to -17.04 dBm and the worst gain from 18.10 to
        18.60 dB (extracted). A stack current that rises with temperature
-       put the ff_hot supply at 2.49 to 2.62 mA, against the 2.5 mA row,
-       and was not kept. The aims missed are listed with their attempts in
+       put the ff_hot supply at 2.49 to 2.62 mA and was not kept. After the
+       replica fix of case 17 the worst figures are 18.33 dB and
+       -17.10 dBm. The aims missed are listed with their attempts in
        Corners and margins, section Aims.
      - ``make stages``; row iip3_schematic (two_tone bench) and rows
        conversion_gain and nf_lna_gm at every corner.
@@ -170,7 +171,7 @@ listed under "Runs" below.
      - A unit of 5.6 um on a side (a step near 2.3 %) and CT1 re-sized on
        the extracted core (11.0 um). tt picks code 3, the slow corners
        codes 1 and 2 and the fast corners code 6, so each keeps a spare code
-       at the end that it uses. The worst residual is 1.22 % at tt
+       at the end that it uses. The worst residual is 1.23 % at tt
        (extracted).
      - trim, cg at every corner; core_tank_resonance in the drawn core's
        own configuration.
@@ -194,8 +195,11 @@ listed under "Runs" below.
        current stays within -1.7 % and +0.7 % of tt (it was 4.9 % high at
        ff_hot). M1 over the replica is still 7.46 at ff_hot against 6.96 at
        tt, from the DIBL of M3. Lengthening M3, M4 and M3r would change the
-       drawn core and the Cint, Csh divider, so it is left, and the supply
-       row covers the 8 % of extra stack current (schematic figures).
+       drawn core and the Cint, Csh divider, so it is left. The supply
+       current at ff_hot is 2.32 mA with the 8 % of extra stack current
+       (schematic ratios, extracted supply). The stack current that the
+       old reference added at ff_hot had been worth 0.27 dB of gain and
+       0.11 dB of NF there.
      - ``make headroom`` prints the stack and replica currents at every
        corner.
    * - 18
@@ -237,7 +241,7 @@ listed under "Runs" below.
        four times the gate capacitance of M3, rg1 is 40.8 kohm (time
        constant near 0.15 us), rg3, rg4 and the LO bias resistors are
        20.9 kohm (3.7 MHz).
-     - Row enable_settling (worst 1.31 us at ss_hot, extracted).
+     - Row enable_settling (worst 1.36 us at ss_cold, extracted).
    * - 23
      - Extracted devices are renumbered, so benches that probe @m...[id]
        fail once the core's layout is in.
@@ -337,9 +341,12 @@ Runs
 
 - The rows are judged by ``signoff run`` on signoff/rxfe.toml (every
   bench on the extracted core) and signoff/rxfe_core.toml (DRC, LVS,
-  extraction and the core's tank) in CI. SIGNOFF_RUN
-- ``make stages`` and ``make headroom`` run on the schematic, ``make
-  mismatch`` and ``make quad-compare`` on the extracted core, all on
-  commit 2cd9f1e. Their tables are in Corners and margins.
+  extraction and the core's tank) in CI. The figures named extracted are
+  from that run on a clean clone of commit 49b24e2 unless a row names
+  another run.
+- ``make stages`` and ``make headroom`` (schematic) and ``make mismatch``
+  and ``make crossings`` (extracted) ran on commit 0b35628, ``make
+  quad-compare`` on commit 2cd9f1e and ``make bias-loop`` on the circuits
+  of 0e54e79. Their tables are in Corners and margins.
 - ``make review`` runs quad_lo at every corner on the schematic and cg and
   cg_small at tt and ss_cold.

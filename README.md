@@ -19,9 +19,30 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-RESULTS_INTRO
+Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 49b24e2, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Conversion gain, 20 MHz IF, after trim | at least 16 dB | 18.33 dB (22.59 dB at tt) | ff_hot | met (extracted core) |
+| Conversion gain, 2 MHz product IF, typical | at least 16 dB | 22.53 dB | tt | met (extracted core) |
+| Conversion gain, 2 MHz product IF, after trim | at least 16 dB | 18.33 dB | ff_hot | met (extracted core) |
+| Noise figure, LNA and transconductor (.noise) | at most 5.5 dB | 5.20 dB (3.99 dB at tt) | ff_hot | met (extracted core) |
+| Noise figure, stretch | at most 4 dB | 5.20 dB | ff_hot | missed (stretch, gates nothing) |
+| Overall noise figure, estimate with the quad | reported | 5.9 to 10.3 dB | all | estimate (extracted core) |
+| S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -10.42 dB | ss_hot | met, stretch -10 dB met (extracted core) |
+| Tank resonance error after trim | at most 1.5 % | 1.23 % | tt | met (extracted core) |
+| Untrimmed resonance error (code 4) | reported | 1.40 to 6.21 % | all | reported (extracted core) |
+| Power-down current, vdd and iref | at most 2 uA | 0.35 uA | ff_hot | met (extracted core) |
+| Enable settling to 2 % | at most 2 us | 1.36 us | ss_cold | met (extracted core) |
+| Supply current, 8 mismatch samples at tt | at most 2.5 mA | 2.36 mA | tt sample 2 | met (extracted core) |
+| CMFB phase margin, worse of the two IF loads | at least 60 deg | 65.6 deg | ff_hot | met (extracted core) |
+| CMFB phase margin, 2 pF from each IF pin to vss | at least 60 deg | 65.6 deg | ff_hot | met (extracted core) |
+| Transistor IIP3, tones at 20 and 30 MHz IF, -45 dBm each (project row) | at least -20 dBm | -17.10 dBm (-15.10 dBm at tt) | ss_cold | met (extracted core) |
+| IF DC offset, 8 mismatch samples at tt | reported | -1.35 to 0.88 mV | tt | reported (extracted core) |
+| IIP3 (behavioural model) | at least -20 dBm | | | pending, model not built |
+| Model against schematic gain at 20 MHz IF | at most 1 dB | | | pending, model not built |
+
+The signoff tool labels the rows "on the schematic" because the bias block, the IF load and the coils are not drawn; its netlist of rxfe_core is the one extracted by Magic.
 
 The trim search picks code 3 at tt, codes 1 and 2 at the slow corners and code 6 at the fast corners, so every corner keeps a spare code at the end that it uses. The reference design that the technique comes from (the journal paper on a 2.4 GHz fully integrated low-power current-reused receiver front-end, Section 3 and Table 1) measured 28.5 dB of conversion gain and 6.6 dB of noise figure at 1.74 mW.
 
@@ -33,7 +54,15 @@ The margins over corners, the repairs toward the design aims and the runs outsid
 
 layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
 
-CORE_TABLE
+Figures from `signoff run signoff/rxfe_core.toml` in the same CI run (commit 49b24e2):
+
+| Check | Figure | Status |
+|---|---|---|
+| Area | 49087 um2 (about 217 x 226 um) | reported |
+| DRC, Magic and the kit's KLayout deck | 0 errors | passed |
+| LVS against circuits/rxfe_core.sp | netlists match | passed |
+| Tank resonance after trim, extracted core | 1.23 % at tt (limit 1.5 %) | met |
+| Planted fault: deep n-well of M3, M4 left out | caught by LVS | passed |
 
 ## Ports
 
@@ -72,7 +101,7 @@ make gain         # draws the core, then the whole circuit at typical: trim sear
 bash .ci/run      # what CI runs: set-up, the tests, the drawn core and `signoff run` on every configuration
 ```
 
-`make check` is the test target that .ci/run calls. Other targets are `make trim` (the trim code at every corner), `make review` (the extra runs of the design review), `make layout-png`, and the margin records of doc/corners.rst: `make stages`, `make headroom`, `make mismatch`, `make crossings` and `make quad-compare`.
+`make check` is the test target that .ci/run calls. Other targets are `make trim` (the trim code at every corner), `make review` (the extra runs of the design review), `make layout-png`, and the margin records of doc/corners.rst: `make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`.
 
 ## Testbenches
 
@@ -80,4 +109,4 @@ Every bench is a plain ngspice deck in benches/, around a common harness (benche
 
 ## Open items
 
-signoff/pending lists what is not built or not met: the iip3 and model_agreement rows and the model itself with its planted fault, and the design aims that the corners miss. The NF stretch goal of 4 dB is missed at the hot corners.
+signoff/pending lists what is not built or not met: the iip3 and model_agreement rows and the model itself with its planted fault, and the design aims that the corners miss (gain and NF at the hot corners, the gain spread, the transistor IIP3 at ss_cold by 0.1 dB). The NF stretch goal of 4 dB is missed at the hot corners, and the S11 stretch goal of -10 dB at ff with high passives.
