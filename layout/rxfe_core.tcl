@@ -170,6 +170,17 @@ proc gbar {name side fingers {x1 {}} {x2 {}}} {
     rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
+# mcon and m1 along one straight side of a tap ring
+proc tapstrip {x1 y1 x2 y2} {
+    if {$x1 == $x2} {
+        rect mcon [expr {$x1 - 0.085}] $y1 [expr {$x1 + 0.085}] $y2
+        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.06}] [expr {$x1 + 0.145}] [expr {$y2 + 0.06}]
+    } else {
+        rect mcon $x1 [expr {$y1 - 0.085}] $x2 [expr {$y1 + 0.085}]
+        rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.145}] [expr {$x2 + 0.06}] [expr {$y1 + 0.145}]
+    }
+}
+
 # mcon strip along one side of a guard ring, with m1 over it
 proc ringtap {name side {from 0} {to 0}} {
     global dev
@@ -183,14 +194,7 @@ proc ringtap {name side {from 0} {to 0}} {
         b { set r [list [expr {$x - $rx + $from}] [expr {$y - $ry}] [expr {$x + $rx - $to}] [expr {$y - $ry}]] }
         t { set r [list [expr {$x - $rx + $from}] [expr {$y + $ry}] [expr {$x + $rx - $to}] [expr {$y + $ry}]] }
     }
-    lassign $r x1 y1 x2 y2
-    if {$x1 == $x2} {
-        rect mcon [expr {$x1 - 0.085}] $y1 [expr {$x1 + 0.085}] $y2
-        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.06}] [expr {$x1 + 0.145}] [expr {$y2 + 0.06}]
-    } else {
-        rect mcon $x1 [expr {$y1 - 0.085}] $x2 [expr {$y1 + 0.085}]
-        rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.145}] [expr {$x2 + 0.06}] [expr {$y1 + 0.145}]
-    }
+    tapstrip {*}$r
 }
 
 # capacitor terminals: centre of the top plate, and the bottom-plate strip
@@ -512,16 +516,6 @@ proc dnwell {x1 y1 x2 y2} {
     box values [i $x1] [i $y1] [i $x2] [i $y2]
     sky130::deep_nwell_draw
 }
-# mcon and m1 along one side of a deep n-well's tap ring
-proc dnwtap {x1 y1 x2 y2} {
-    if {$x1 == $x2} {
-        rect mcon [expr {$x1 - 0.085}] $y1 [expr {$x1 + 0.085}] $y2
-        rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.06}] [expr {$x1 + 0.145}] [expr {$y2 + 0.06}]
-    } else {
-        rect mcon $x1 [expr {$y1 - 0.085}] $x2 [expr {$y1 + 0.085}]
-        rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.145}] [expr {$x2 + 0.06}] [expr {$y1 + 0.145}]
-    }
-}
 
 # TRANSCONDUCTOR M3, M4
 # One row of 14 two-finger units on a shared source (t1_c): M3 on a, M4 on b.
@@ -567,7 +561,7 @@ wire m2 0.4 $xr [expr {$y34 - $lvl(b)}] $xr [expr {$y34 + $lvl(b)}]
 
 # M3 and M4 share one deep n-well, its p-well tied to t1_c through the ring
 dnwell [expr {$xc - 9.8}] [expr {$y34 - 6.6}] [expr {$xc + 9.8}] [expr {$y34 + 6.6}]
-dnwtap [expr {$xc - 8}] [expr {$y34 - 6.63}] [expr {$xc + 8}] [expr {$y34 - 6.63}]
+tapstrip [expr {$xc - 8}] [expr {$y34 - 6.63}] [expr {$xc + 8}] [expr {$y34 - 6.63}]
 
 # REPLICA M3r
 set y3r 113.0
@@ -584,8 +578,8 @@ gbar xm3r b {0 2}
 rect m1 [expr {[sx xm3r 3] - 0.115}] [top xm3r] [expr {[sx xm3r 3] + 0.115}] [pady xm3r t]
 rect m1 [expr {[sx xm3r 1] - 0.115}] [pady xm3r b] [expr {[sx xm3r 1] + 0.115}] [bot xm3r]
 dnwell [expr {$xc - 4.0}] [expr {$y3r - 6.2}] [expr {$xc + 4.0}] [expr {$y3r + 6.2}]
-dnwtap [expr {$xc - 3}] [expr {$y3r - 6.23}] [expr {$xc + 3}] [expr {$y3r - 6.23}]
-dnwtap [expr {$xc - 3}] [expr {$y3r + 6.23}] [expr {$xc + 3}] [expr {$y3r + 6.23}]
+tapstrip [expr {$xc - 3}] [expr {$y3r - 6.23}] [expr {$xc + 3}] [expr {$y3r - 6.23}]
+tapstrip [expr {$xc - 3}] [expr {$y3r + 6.23}] [expr {$xc + 3}] [expr {$y3r + 6.23}]
 
 # vb_gm: M3r drain and gates down to the bias line, rg3, rg4, Crep, pin
 via $xc [expr {$y3r + 1.6}] 2 3
