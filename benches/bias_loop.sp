@@ -4,7 +4,7 @@ rxfe_bias vb_r regulation loop: loop gain, supply ramp and enable
 
 * CORE LOAD
 * The replica branch of rxfe_core on irep (xm1r, xm3r, xcrep and the power-down
-* pulls), and M5, M6 as the gate load on vb_p at their 0.44 V of VSD.
+* pulls), and M5, M6 as the gate load on vb_p at their VSD with the LO running.
 .subckt core_load irep vb_p pd vdd vss
 xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
@@ -15,7 +15,7 @@ xmpd_gm irep pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-vqs vdd qs dc 0.44
+vqs vdd qs dc 0.65
 xm5 qs vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
 + ad=11.6 as=13.92 pd=82.9 ps=99.48
 xm6 qs vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10

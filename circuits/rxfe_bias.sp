@@ -12,8 +12,8 @@ xnd vb_n vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 xnpd vb_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 
 * PMOS REFERENCE
-* A plain diode. M5 and M6 sit at 0.44 V of VSD, saturated at every corner, so
-* the VSD difference costs only channel-length modulation at L = 1 um. A
+* A plain diode. M5 and M6 sit near 0.65 V of VSD with the LO running, saturated at every
+* corner, so the VSD difference costs only channel-length modulation at L = 1 um. A
 * cascode at the quad source level went into triode at ff_hot.
 xpref vb_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.86 as=1.86 pd=13.38 ps=13.38   $ 20 uA at 0.8 of the unit width, so M5 and M6 carry 250 uA
 xnp1 vb_p vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
@@ -32,7 +32,7 @@ xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.
 xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xnr2 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.9 uA, xrload plus what the units lose at 0.44 V of VDS
-xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.1 uA; lvt, so rgate stays low and xrload keeps its VSD
 xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78   $ 1.1 uA, long so that it follows xpref over the corners
 xcr vb_r vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, dominant pole of the vb_r loop; to vdd so a supply step reaches the irep gates too
 xrpu vb_r pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
@@ -47,7 +47,7 @@ xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 * resistor keeps it flat over the corners; an lvt diode in its place rises to 0.51 V at
 * ss_cold and leaves xrcg too little VDS.
 xrgsrc rgate vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 2.9 uA
-xrgdio rgate rgate rlevel vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrgdio rgate rgate rlevel vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 2.9 uA, near the density of xrcg
 xrgres rlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 150 k, 0.44 V
 * irep units
 xrep1 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ten PMOS units, 200 uA

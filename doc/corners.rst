@@ -296,7 +296,9 @@ ff_hot, where the supply current is 2.32 mA (``signoff sim`` idd on
 vb_r loop
 ---------
 
-``make bias-loop`` on the circuits of commit 0e54e79, schematic. The bench
+``make bias-loop`` on the circuits of commit 0e54e79, schematic, repeated
+with the bench's M5, M6 drains at 0.65 V below vdd, which moved no figure
+in the table. The bench
 runs rxfe_bias alone with the core's replica devices on irep. Its loop
 gain comes from double injection at vb_r, ahead of all eleven gates, on an
 open copy of the cell that the post script compares with the cell

@@ -158,7 +158,7 @@ listed under "Runs" below.
      - M5 and M6 have 0.308 V of VSD against 0.338 V of VDSAT at ff_hot.
      - high
      - The vb_lo replica's source resistor is 46 kohm (was 30 kohm), so M5
-       and M6 sit at about 0.44 V of VSD and keep at least 0.30 V over
+       and M6 sit near 0.65 V of VSD and keep at least 0.30 V over
        VDSAT at every corner with the LO running (schematic). The vb_p
        reference is a plain diode, since its cascode went into triode at
        ff_hot.
