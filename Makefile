@@ -10,7 +10,7 @@ space := $(empty) $(empty)
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
 
 # MAIN JOB
 # The whole circuit at typical: trim search, then the 2 MHz product IF.
@@ -120,3 +120,16 @@ quad-compare: setup layout
 	cd build/quad_compare/free && signoff sim $(CONFIG) cg two_tone --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_run > ../free.log
 	cd build/quad_compare/free && signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_quad_lo > ../free_quad_lo.log
 	@for v in design free; do echo "== $$v"; grep -h -E '^(cg|two_tone|quad_lo) ' build/quad_compare/$$v.log build/quad_compare/$${v}_quad_lo.log; done | tee build/quad_compare/table.txt
+
+# DATASHEET PLOTS
+# plots runs s11, trim and enable into build/plots/run unless PLOT_RUN names a
+# signoff sim folder. gain_if and two_tone read build/sweeps, written by
+# make gain-if and make two-tone-sweep, and fail until those files exist.
+.PHONY: plots pins
+PLOT_RUN ?=
+
+plots: setup layout-png pins
+	$(PYTHON) benches/plots.py $(if $(PLOT_RUN),--run $(PLOT_RUN))
+
+pins: layout
+	klayout -zz -r layout/pins.py
