@@ -133,3 +133,65 @@ plots: setup layout-png pins
 
 pins: layout
 	klayout -zz -r layout/pins.py
+
+# LONG SWEEPS
+# Outside CI, at typical unless named. Every sweep simulates the extracted core
+# from build/layout/rxfe_core.gds, except two_tone_quad, which reads the quad's
+# device currents and so needs the schematic. Each leaves its signoff sim
+# folder and log in build/sweeps and its table in build/sweeps/NAME.csv.
+.PHONY: step two-tone-sweep compression gain-if band nf-band
+SWEEPS := build/sweeps
+SWEEP_CONFIG := benches/sweeps.toml
+SWEEP := $(PYTHON) benches/sweeps.py
+TWO_TONE_CORNERS := tt ss_cold
+COMPRESSION_CORNERS := tt ss_cold ff_hot
+IF_POINTS := 0.5,1,2,5,10,15,20,25,30
+BAND_POINTS := 2.402,2.442,2.48
+
+step: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) step --corner tt --out $(SWEEPS)/step > $(SWEEPS)/step.log
+	$(SWEEP) collect $(SWEEPS)/step.csv $(SWEEPS)/step/spec/step/tt/sweep.csv
+	@cat $(SWEEPS)/step.log $(SWEEPS)/step.csv
+
+two-tone-sweep: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) two_tone_sweep --corner $(subst $(space),$(comma),$(TWO_TONE_CORNERS)) -j 2 --out $(SWEEPS)/two_tone > $(SWEEPS)/two_tone.log
+	signoff sim $(SWEEP_CONFIG) two_tone_quad --schematic --corner $(subst $(space),$(comma),$(TWO_TONE_CORNERS)) -j 2 --out $(SWEEPS)/two_tone_quad > $(SWEEPS)/two_tone_quad.log
+	@for corner in $(TWO_TONE_CORNERS); do \
+	  $(SWEEP) collect $(SWEEPS)/two_tone_$$corner.csv $(SWEEPS)/two_tone/spec/two_tone_sweep/$$corner/sweep.csv || exit 1; \
+	  $(SWEEP) collect $(SWEEPS)/two_tone_quad_$$corner.csv $(SWEEPS)/two_tone_quad/spec/two_tone_quad/$$corner/sweep.csv || exit 1; \
+	done
+	$(PYTHON) benches/runs.py table $(SWEEPS)/two_tone $(SWEEPS)/two_tone_quad > $(SWEEPS)/two_tone.txt
+	@cat $(SWEEPS)/two_tone.txt
+
+compression: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) compression --corner $(subst $(space),$(comma),$(COMPRESSION_CORNERS)) -j 3 --out $(SWEEPS)/compression > $(SWEEPS)/compression.log
+	@for corner in $(COMPRESSION_CORNERS); do \
+	  $(SWEEP) collect $(SWEEPS)/compression_$$corner.csv $(SWEEPS)/compression/spec/compression/$$corner/sweep.csv || exit 1; \
+	done
+	@cat $(SWEEPS)/compression.log
+
+# One run an IF point. The record holds whole IF periods, so 0.5 MHz needs 2.1 us.
+gain-if: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) gain_if --corner tt --at if_mhz=$(IF_POINTS) -j 3 --out $(SWEEPS)/gain_if > $(SWEEPS)/gain_if.log
+	$(SWEEP) collect $(SWEEPS)/gain_if.csv $(SWEEPS)/gain_if/spec/gain_if/*/sweep.csv
+	@cat $(SWEEPS)/gain_if.csv
+
+band: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) band --corner tt --at rf_ghz=$(BAND_POINTS) -j 3 --out $(SWEEPS)/band > $(SWEEPS)/band.log
+	$(SWEEP) collect $(SWEEPS)/band.csv $(SWEEPS)/band/spec/band/*/sweep.csv
+	@cat $(SWEEPS)/band.csv
+
+# .noise is cheap, so every corner runs; nf_band.csv holds tt.
+nf-band: setup layout
+	@mkdir -p $(SWEEPS)
+	signoff sim $(SWEEP_CONFIG) nf_band --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out $(SWEEPS)/nf_band > $(SWEEPS)/nf_band.log
+	$(SWEEP) collect $(SWEEPS)/nf_band.csv $(SWEEPS)/nf_band/spec/nf_band/tt/sweep.csv
+	@for corner in $(CORNERS); do \
+	  $(SWEEP) collect $(SWEEPS)/nf_band_$$corner.csv $(SWEEPS)/nf_band/spec/nf_band/$$corner/sweep.csv || exit 1; \
+	done
+	@cat $(SWEEPS)/nf_band.log

@@ -1,0 +1,22 @@
+rxfe noise figure of the LNA and transconductor across the band
+.param code=4 rf_amp=0 rf_freq=2.462g rf_ac=1 rs_noisy=0 lo_amp=0 lo_freq=2.442g
+.param pd_start=0 pd_end=0 pd_time=1n
+.include $ROOT/circuits/rxfe.sp
+.include $ROOT/benches/harness.sp
+
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
+.control
+set num_threads=1
+
+* LO static, output at the quad sources, 2 MHz steps
+noise v(xdut.xfrontend.xcore.qs_p, xdut.xfrontend.xcore.qs_n) vrf lin 41 2.40g 2.48g
+* A sweep leaves the integrated noise (noise2) as the current plot, so the
+* spectrum is read from noise1.
+setplot noise1
+wrdata rf_noise onoise_spectrum
+ac lin 41 2.40g 2.48g
+let rf_gain = v(xdut.xfrontend.xcore.qs_p) - v(xdut.xfrontend.xcore.qs_n)
+wrdata rf_gain rf_gain
+.endc
+.end
