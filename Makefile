@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: setup gain check test signoff trim review pending layout layout-png
+.PHONY: setup gain check test signoff trim review pending layout layout-png model
 
 # SET-UP
 setup:
@@ -12,19 +12,30 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
 
+# BEHAVIOURAL MODEL
+# Built once, then run by the model benches at every corner.
+MODEL_SOURCES := model/rxfe_model.sv model/rxfe_model_tb.sv
+
+model: build/model/rxfe_model
+
+build/model/rxfe_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -j 1 --Mdir build/model/obj --top-module rxfe_model_tb -o rxfe_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/rxfe_model $@
+
 # MAIN JOB
 # The whole circuit at typical: trim search, then the 2 MHz product IF.
 gain: setup layout
 	signoff sim $(CONFIG) product_if --corner tt
 
 # TESTS
-check: setup test signoff pending
+check: setup model test signoff pending
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core is simulated extracted in every bench, so its GDS comes first.
-signoff: layout
+signoff: layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

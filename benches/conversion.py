@@ -97,6 +97,16 @@ def noise(folder):
     return 0
 
 
+def conversion_gain(folder, code, rf_freq, if_freq, level=DEFAULT_LEVEL_DBM):
+    """Gain in dB from the available power of one tone to the IF amplitude."""
+    amplitude = meas.dbm_to_amplitude(level)
+    params = {"code": code, "rf_freq": f"{rf_freq:.6g}", "rf_amp": f"{2 * amplitude:.6g}"}
+    simulate(folder, "mixing", deck_text("mixing.sp", params), ["if_wave"])
+    wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
+    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], if_freq, *WINDOW)
+    return 20 * math.log10(if_amplitude / amplitude)
+
+
 def second_tone(text, freq, emf, title=None):
     """The deck with a second RF tone of EMF emf in series with the harness source."""
     lines = text.splitlines()
@@ -111,15 +121,20 @@ def second_tone(text, freq, emf, title=None):
     return "\n".join(lines) + "\n"
 
 
-def two_tone(folder):
-    code, _ = trim_search(folder)
+def two_tone_record(folder, code):
+    """IF record of the whole circuit with two tones at TWO_TONE_LEVEL_DBM each."""
     amplitude = meas.dbm_to_amplitude(TWO_TONE_LEVEL_DBM)
     params = {"code": code, "rf_freq": f"{TWO_TONE_RF[0]:.6g}",
               "rf_amp": f"{2 * amplitude:.6g}"}
     text = second_tone(deck_text("mixing.sp", params), TWO_TONE_RF[1], 2 * amplitude,
                        title="rxfe two-tone intermodulation")
     simulate(folder, "two_tone", text, ["if_wave"])
-    wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
+    return meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
+
+
+def two_tone(folder):
+    code, _ = trim_search(folder)
+    wave = two_tone_record(folder, code)
     intercept, fundamental, product = meas.third_order_intercept(
         wave[:, 0], wave[:, 1], TWO_TONE_LEVEL_DBM, *TWO_TONE_IF, *WINDOW)
     post.emit("trim_code", code)
@@ -147,21 +162,14 @@ def main(argv):
     try:
         folder = post.run_folder()
         code, error = trim_search(folder)
-
-        # MIXING
-        amplitude = meas.dbm_to_amplitude(level)
-        params = {"code": code, "rf_freq": f"{rf_freq:.6g}",
-                  "rf_amp": f"{2 * amplitude:.6g}"}
-        simulate(folder, "mixing", deck_text("mixing.sp", params), ["if_wave"])
-        wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
-        if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], if_freq, *WINDOW)
+        gain = conversion_gain(folder, code, rf_freq, if_freq, level)
     except (meas.MeasureError, OSError, KeyError) as error:
         print(f"conversion.py: {error}", file=sys.stderr)
         return 1
 
     post.emit("trim_code", code)
     post.emit("trim_error_pct", error)
-    post.emit("cg_db", 20 * math.log10(if_amplitude / amplitude))
+    post.emit("cg_db", gain)
     return 0
 
 

@@ -132,6 +132,11 @@ def mean_over(t, y, start, stop):
 
 def tone_amplitude(t, y, freq, start, stop, points=65536):
     """Peak amplitude of the freq component of y over a window of whole periods."""
+    return abs(tone_phasor(t, y, freq, start, stop, points))
+
+
+def tone_phasor(t, y, freq, start, stop, points=65536):
+    """Complex amplitude of the freq component of y, cosine phase at t = 0."""
     t, y = _trace(t, y)
     freq = _scalar(freq, "freq")
     if freq <= 0:
@@ -153,7 +158,7 @@ def tone_amplitude(t, y, freq, start, stop, points=65536):
     samples = np.interp(grid, t, y)
     phase = 2 * np.pi * whole * np.arange(points) / points
     bin_value = np.sum(samples * np.exp(-1j * phase))
-    return float(2 * abs(bin_value) / points)
+    return complex(2 * bin_value / points * np.exp(-2j * np.pi * freq * start))
 
 
 def settle_time(t, y, t_edge, band=0.02, final_window=None):
@@ -349,3 +354,58 @@ def third_order_intercept(t, y, level_dbm, fundamental, product, start, stop, mi
         raise MeasureError("no third-order product in the record")
     intercept = level_dbm + 10 * math.log10(fundamental_amplitude / product_amplitude)
     return intercept, fundamental_amplitude, product_amplitude
+
+
+def cubic_ratio(fundamental, upper, product, amplitude, decided=0.5):
+    """a3/a1 of the input cubic a1 x + a3 x^3 that gives a two-tone record's tones.
+
+    fundamental, upper and product are the complex amplitudes at f1, f2 and
+    2 f1 - f2, and amplitude is the peak of each input tone. The sign comes
+    from the phase of the product against 2 f1 - f2 of the tones, which a
+    delay or a mixer leaves alone.
+    """
+    values = [complex(value) for value in (fundamental, upper, product)]
+    amplitude = _scalar(amplitude, "amplitude")
+    decided = _scalar(decided, "decided")
+    if not all(np.isfinite(value) and value != 0 for value in values):
+        raise MeasureError("every tone of the record must be finite and present")
+    if amplitude <= 0:
+        raise MeasureError(f"amplitude must be positive, got {amplitude:g}")
+    fundamental, upper, product = values
+
+    relative = product * upper / fundamental ** 2
+    alignment = relative.real / abs(relative)
+    if abs(alignment) < decided:
+        raise MeasureError(
+            f"the product is {math.degrees(math.atan2(relative.imag, relative.real)):.0f} degrees"
+            " from either sign of a cubic")
+
+    # Both tones compress the fundamental by (9/4) a3 A^2, so r = P/F1 is
+    # (3/4) u / (1 + (9/4) u) for u = (a3/a1) A^2.
+    ratio = math.copysign(abs(product) / abs(fundamental), alignment)
+    if ratio * 2.25 >= 0.75:
+        raise MeasureError(f"product at {ratio:.3g} of the fundamental is past any cubic")
+    return ratio / (0.75 - 2.25 * ratio) / amplitude ** 2
+
+
+# IF LOAD
+
+def one_pole_fit(freq, magnitude, tolerance=0.02):
+    """Low-frequency value and pole of R / (1 + j f/fp) fitted to |Z|, in ohm and Hz."""
+    freq, magnitude = _trace(freq, magnitude, "freq")
+    tolerance = _scalar(tolerance, "tolerance")
+    if freq[0] <= 0 or np.any(magnitude <= 0):
+        raise MeasureError("frequencies and magnitudes must be positive")
+
+    # 1/|Z|^2 is a straight line in f^2.
+    slope, offset = np.polyfit(freq ** 2, 1 / magnitude ** 2, 1)
+    if offset <= 0 or slope <= 0:
+        raise MeasureError("no falling one-pole response in the range")
+    ohms = 1 / math.sqrt(offset)
+    pole = math.sqrt(offset / slope)
+    fitted = ohms / np.sqrt(1 + (freq / pole) ** 2)
+    worst = float(np.max(np.abs(fitted / magnitude - 1)))
+    if worst > tolerance:
+        raise MeasureError(f"one pole misses the response by {worst:.1%}")
+    return ohms, pole
+
