@@ -145,6 +145,16 @@ plots: setup layout-png pins
 pins: layout
 	klayout -zz -r layout/pins.py
 
+# DATASHEET TABLES
+# The tables of doc/datasheet.md, from finished runs given as LABEL=FOLDER,
+# each a folder that signoff run or signoff sim left (it holds spec/).
+.PHONY: datasheet
+DATASHEET_RUNS ?=
+
+datasheet:
+	$(if $(strip $(DATASHEET_RUNS)),,$(error datasheet: give DATASHEET_RUNS='LABEL=FOLDER ...'))
+	$(PYTHON) benches/datasheet.py doc/datasheet.md $(DATASHEET_RUNS)
+
 # LONG SWEEPS
 # Outside CI, at typical unless named. Every sweep simulates the extracted core
 # from build/layout/rxfe_core.gds, except two_tone_quad, which reads the quad's

@@ -219,7 +219,7 @@ def plot_s11(folder, path):
     axes.legend(fontsize=8)
     save(figure, axes, "Input match at the trimmed code",
          f"Bench s11 at {corner_list(CORNERS)}, each at the code that bench trim picks there,"
-         f" {netlist_words(netlists)}. Runs in {folder}.", path)
+         f" {netlist_words(netlists)}. Runs in {folder}, {run_commit(folder)}.", path)
 
 
 def plot_trim(folder, path):
@@ -239,7 +239,7 @@ def plot_trim(folder, path):
     axes.set_ylabel("T1 tank resonance (GHz)")
     axes.legend(fontsize=8)
     save(figure, axes, "Load-tank resonance against trim code",
-         f"Bench trim at {corner_list(CORNERS)}, {netlist_words(netlists)}. Runs in {folder}.",
+         f"Bench trim at {corner_list(CORNERS)}, {netlist_words(netlists)}. Runs in {folder}, {run_commit(folder)}.",
          path)
 
 
@@ -258,7 +258,7 @@ def plot_enable(folder, path):
     axes.legend(fontsize=8)
     save(figure, axes, "Supply current at enable",
          f"Bench enable at {corner_list(ENABLE_CORNERS)}, vdd and iref currents, LO at its"
-         f" common mode, {netlist_words(netlists)}. Runs in {folder}.", path)
+         f" common mode, {netlist_words(netlists)}. Runs in {folder}, {run_commit(folder)}.", path)
 
 
 def plot_gain_if(folder, path):
@@ -302,11 +302,41 @@ SWEEP_PLOTS = {"gain_if": plot_gain_if, "two_tone": plot_two_tone}
 
 # RUNNING THE BENCHES
 
+COMMIT_FILE = "commit"
+SOURCES = ("circuits", "benches", "layout", "signoff", "model")
+
+
+def source_commit():
+    """Short hash of HEAD, marked when the sources differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                  *SOURCES], capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise meas.MeasureError(f"cannot read the commit ({error})") from None
+    return f"{head} with local changes" if changed else head
+
+
+def run_commit(folder):
+    path = os.path.join(folder, COMMIT_FILE)
+    try:
+        with open(path) as handle:
+            commit = handle.read().strip()
+    except OSError:
+        raise meas.MeasureError(f"{path} is missing, so the runs name no commit") from None
+    if not commit:
+        raise meas.MeasureError(f"{path} is empty")
+    return f"commit {commit}"
+
+
 def run_benches(folder):
     if shutil.which("signoff") is None:
         raise meas.MeasureError("signoff is not installed")
 
     # An old run folder is removed, so that no stale corner is plotted.
+    commit = source_commit()
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     log = f"{folder}.log"
@@ -317,6 +347,8 @@ def run_benches(folder):
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise meas.MeasureError(f"signoff sim exited with {done.returncode}, see {log}")
+    with open(os.path.join(folder, COMMIT_FILE), "w") as handle:
+        handle.write(commit + "\n")
 
 
 def main(argv):

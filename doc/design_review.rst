@@ -30,8 +30,9 @@ listed under "Runs" below.
        -45 dBm a tone gives -17.10 dBm at ss_cold, the worst corner
        (extracted).
      - Runs cg and cg_small (``make review``); row iip3_schematic from the
-       two_tone bench. The locked iip3 row reads the model, which is not
-       built yet, and stands in signoff/pending.
+       two_tone bench; row iip3 from the model (bench model_iip3), worst
+       -17.16 dBm at ss_cold. The two-tone level sweep is ``make
+       two-tone-sweep`` (Characterisation).
    * - 2
      - With a sine LO and PMOS thresholds near 1 V, both devices of a pair
        can be off at each LO crossing, which cuts the commutation gain. A
@@ -45,8 +46,10 @@ listed under "Runs" below.
        the crossing, but loses gain and intercept at the worst corners
        (Corners and margins, section Quad comparison).
      - ``make quad-compare``; bench quad_lo (``make review``, schematic)
-       prints quad_crossover_min_ua. model_agreement is pending with the
-       model.
+       prints quad_crossover_min_ua. Row model_agreement at every corner:
+       the model's commutation block comes from a transient of T2, Cc, M5,
+       M6, the quad and the IF load, and the worst gain error is 0.08 dB at
+       ff_hot (extracted).
    * - 3
      - The Miller capacitance of M1 follows the T1 tuning and moves the
        input conductance, so S11 degrades at the fast corners and at codes
@@ -133,8 +136,11 @@ listed under "Runs" below.
      - A two-tone fit at -20 dBm reads compression, not the third-order
        term.
      - low
-     - Not built yet. The fit will be made at -45 dBm per tone.
-     - Comes with the model (pending).
+     - The fit is made at -45 dBm a tone, where the product lies 56 to
+       66 dB under the fundamental over the corners, and it divides out
+       the fundamental's own compression.
+     - Bench model_iip3 at every corner; tests/test_model.py fits cubics of
+       known a3 of both signs.
    * - 13
      - The gain falls about 4 dB from -40 C to 85 C at each process, NF at
        ff_hot has 0.6 dB of margin and the transistor IIP3 at ss_cold
@@ -213,10 +219,10 @@ listed under "Runs" below.
      - With the model's fault on a bench that holds three transients, CI
        would take about 34 minutes.
      - medium
-     - Not built yet. The model comes with two benches, model_iip3 (one
-       two-tone and the Verilator run, where the fault is aimed) and
-       model.
-     - Pending with the model; .ci/run prints its wall time.
+     - Two model benches: model_iip3 (one two-tone, .ac runs and the
+       Verilator run), where the fault is aimed, and model for the
+       agreement row. model_iip3 takes about 3 minutes a corner at tt.
+     - .ci/run prints its wall time.
    * - 20
      - Wire loads are missing on many inner nets, and the kit's MIM model
        has no bottom-plate capacitance.

@@ -59,6 +59,7 @@ def bench_folder(folder):
         run = write_run(folder, "enable", corner, "settle_us = 1.1\n")
         current = np.where(time > 100e-9, 2e-3 * (1 - np.exp(-(time - 100e-9) / 0.3e-6)), 0.2e-6)
         write_wrdata(run / "supply", [time, current, time, np.full_like(time, 0.5)])
+    (folder / plots.COMMIT_FILE).write_text("abc1234\n")
     return folder
 
 
@@ -278,6 +279,15 @@ def test_missing_corner_fails(tmp_path):
     assert done.returncode == 1
     assert "no run of trim at ff_cold" in done.stderr
     assert not (tmp_path / "plots" / "trim.png").exists()
+
+
+def test_bench_plots_name_their_commit(tmp_path):
+    run = bench_folder(tmp_path / "run")
+    assert plots.run_commit(str(run)) == "commit abc1234"
+    (run / plots.COMMIT_FILE).unlink()
+    done = run_plots("trim", "--run", run, "--out", tmp_path / "plots")
+    assert done.returncode == 1
+    assert "name no commit" in done.stderr
 
 
 def test_unknown_plot(tmp_path):
