@@ -37,6 +37,7 @@ SMALL_SIGNAL_DBM = -50.0
 COMPRESSION_LEVELS = (-40.0, -35.0, -30.0, -27.0, -24.0, -21.0, -18.0, -15.0, -12.0)
 BAND_IF = 2e6
 QUAD = ("m7", "m8", "m9", "m10")
+QUAD_SIDES = {"qs_p": ("m7", "m8"), "qs_n": ("m9", "m10")}   # devices on each source node
 
 
 # NETLIST AND DECKS
@@ -68,14 +69,18 @@ def transient(text, step, stop):
 
 
 def with_quad_probes(text):
-    """The deck that also writes the four quad drain currents (positive into the IF) to quad."""
+    """The deck that also writes the four quad device currents to quad.
+
+    The kit's PMOS gives [id] positive while the device conducts, so the
+    currents are written as they are, as the stages bench reads them.
+    """
     lines = text.splitlines()
     saves = [index for index, line in enumerate(lines) if line.split()[:1] == ["save"]]
     ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
     if len(saves) != 1 or len(ends) != 1:
         raise meas.MeasureError(f"{len(saves)} save and {len(ends)} .endc lines, expected one each")
     probes = [f"@m.xdut.xfrontend.xcore.x{name}.msky130_fd_pr__pfet_01v8_lvt[id]" for name in QUAD]
-    added = [f"let {name} = -{probe}" for name, probe in zip(QUAD, probes)]
+    added = [f"let {name} = {probe}" for name, probe in zip(QUAD, probes)]
     added.append("wrdata quad " + " ".join(QUAD))
     lines = lines[:ends[0]] + added + lines[ends[0]:]
     lines[saves[0]] += " " + " ".join(probes)
@@ -157,6 +162,15 @@ def lowest_current(t, currents, start, stop):
         raise meas.MeasureError("no currents")
     return meas.worst({name: meas.least_over(t, samples, start, stop)
                        for name, samples in currents.items()}, largest=False)
+
+
+def quad_sides(currents):
+    """Current of each quad source node, the sum of its two devices."""
+    try:
+        return {side: currents[first] + currents[second]
+                for side, (first, second) in QUAD_SIDES.items()}
+    except KeyError as error:
+        raise meas.MeasureError(f"no current of device {error}") from None
 
 
 def read_quad(path):
@@ -320,11 +334,11 @@ def two_tone(folder, kind, quad=False):
         row = [level, amplitude_to_dbm(fundamental), amplitude_to_dbm(product), intercept]
         if quad:
             time, currents = read_quad(os.path.join(folder, "quad"))
-            device, lowest = lowest_current(time, currents, *conversion.WINDOW)
-            row += [lowest * 1e6, device]
+            side, lowest = lowest_current(time, quad_sides(currents), *conversion.WINDOW)
+            row += [lowest * 1e6, side]
         rows.append(row + [kind, seconds])
     header = ["level_dbm", "fundamental_dbm", "im3_dbm", "iip3_dbm"]
-    header += ["quad_min_ua", "quad_min_device"] if quad else []
+    header += ["quad_min_ua", "quad_min_side"] if quad else []
     write_table(os.path.join(folder, TABLE), header + ["netlist", "cpu_s"], rows)
 
     # Product and fundamental slopes over the low levels, where the cubic term rules

@@ -63,7 +63,7 @@ def test_quad_probes():
     lines = sweeps.with_quad_probes(DECK).splitlines()
     probe = "@m.xdut.xfrontend.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[id]"
     assert lines[4].startswith("save v(if_p) v(if_n) ") and probe in lines[4]
-    assert f"let m9 = -{probe}" in lines
+    assert f"let m9 = {probe}" in lines
     assert lines[-3:] == ["wrdata quad m7 m8 m9 m10", ".endc", ".end"]
     assert lines.index("tran 5p 600n 0 5p") < lines.index("wrdata quad m7 m8 m9 m10")
 
@@ -183,6 +183,17 @@ def test_lowest_current_fails(currents):
         sweeps.lowest_current(QUAD_TIME, currents, 100e-9, 600e-9)
 
 
+def test_quad_sides():
+    currents = {"m7": np.array([1.0, 2.0]), "m8": np.array([3.0, 0.5]),
+                "m9": np.array([0.0, 4.0]), "m10": np.array([0.25, 0.0])}
+    sides = sweeps.quad_sides(currents)
+    assert sides["qs_p"] == pytest.approx([4.0, 2.5])
+    assert sides["qs_n"] == pytest.approx([0.25, 4.0])
+    del currents["m10"]
+    with pytest.raises(MeasureError, match="m10"):
+        sweeps.quad_sides(currents)
+
+
 def test_read_quad(tmp_path):
     columns = []
     for index in range(4):
@@ -283,8 +294,8 @@ def test_label(value, text):
 # MODES
 
 # The IF is a cubic of the tones that reach the input, each at its offset from
-# the LO that the deck sets. The quad currents dip once an LO cycle, m7 the
-# deepest, and less deep for a larger input.
+# the LO that the deck sets. Each quad pair steers a constant current between
+# its two devices, qs_p 100 uA and qs_n 2 uA, growing with the input.
 FAKE_MIXING = """
 import numpy as np
 
@@ -308,10 +319,10 @@ else:
         x = x / 4
     np.savetxt("if_wave", np.column_stack([time, A1 * x + A3 * x ** 3]), fmt="% .10e")
     if "wrdata quad" in deck:
-        columns = []
-        for index in range(4):
-            dip = 2e-6 * (index + 1) * (1 + 1e3 * abs(x).max())
-            columns += [time, 100e-6 - (100e-6 - dip) * np.cos(np.pi * 2.442e9 * time) ** 2]
+        steer = np.cos(np.pi * 2.442e9 * time) ** 2
+        low = 2e-6 * (1 + 1e3 * abs(x).max())
+        columns = [time, 100e-6 * steer, time, 100e-6 * (1 - steer),
+                   time, low * (1 - steer), time, low * steer]
         np.savetxt("quad", np.column_stack(columns), fmt="% .10e")
 """
 
@@ -378,10 +389,10 @@ def test_two_tone_mode_with_quad(tmp_path):
     assert values["iip3_m30_dbm"] == pytest.approx(iip3, abs=0.5)
     lines = (run / "sweep.csv").read_text().splitlines()
     assert lines[0] == ("level_dbm,fundamental_dbm,im3_dbm,iip3_dbm,quad_min_ua,"
-                        "quad_min_device,netlist,cpu_s")
+                        "quad_min_side,netlist,cpu_s")
     first = lines[1].split(",")
     assert float(first[1]) == pytest.approx(-55.0 + 20.0, abs=0.01)
-    assert first[5:7] == ["m7", "schematic"]
+    assert first[5:7] == ["qs_n", "schematic"]
     amplitude = 2 * meas.dbm_to_amplitude(-55.0) / 2
     assert float(first[4]) == pytest.approx(2.0 * (1 + 1e3 * 2 * amplitude), rel=1e-2)
 
