@@ -24,7 +24,7 @@ Each clock the model computes, from the source EMF ``v_rf`` and the unit LO
 
 The quad is kept to the LO's fundamental. The tanks ahead of it leave nothing
 near the LO harmonics to fold down, and white input noise folds from both
-sides of the LO exactly as the circuit's does.
+sides of the LO as the circuit's does.
 
 Parameters
 ----------
@@ -73,9 +73,11 @@ that would make the comparison with it true by construction.
 
 The fit for a3 takes the complex amplitudes of the lower tone, the upper
 tone and the product. A delay, a gain of either sign and the mixer shift the
-product by exactly twice the lower tone's phase less the upper one's, so
-the product's phase against that combination gives the sign of a3/a1 (within
-60 degrees of 0 or 180, otherwise the fit fails). With ``r`` the signed
+product by exactly twice the lower tone's phase less the upper one's, and
+the tanks, which are nearly linear in phase over 20 MHz, nearly so. The
+product's phase against that combination therefore gives the sign of a3/a1
+(within 60 degrees of 0 or 180, otherwise the fit fails). In the runs
+below it lay 8, 15 and 6 degrees from 180 at tt, ss_cold and ff_hot. With ``r`` the signed
 product over the lower tone, ``(a3/a1) A^2 = r / (3/4 - 9/4 r)``, which
 includes the fundamental's own compression.
 
@@ -107,7 +109,10 @@ parameter file (model.par) in its run folder and runs the model there.
 In model_iip3 the commutation comes from the two-tone's own fundamental,
 which the intercept does not depend on. The model runs at -40 dBm a tone,
 where the product stands about 25 dB above the model's noise in the
-250 kHz bin and the fundamental compresses by about 0.1 dB. The gain bench
+250 kHz bin and the fundamental compresses by about 0.1 dB. On the tt
+parameters of the run below, seeds 1 to 3 gave -15.15, -15.22 and
+-15.34 dBm, and the model without noise -15.13 dBm (benches/model.py
+run_model from Python on commit 6775bb3). The gain bench
 sets a3 to zero and so compares the small-signal gain, while the circuit
 at -40 dBm is already compressed by about 0.1 dB at ss_cold.
 

@@ -2,7 +2,7 @@
 
 kazlowiffrontend is a 2.4 GHz low-IF receiver front-end hard macro in SKY130 for IEEE 802.15.4 and Bluetooth Low Energy radio chips. It converts a single-ended 50 ohm antenna signal with a differential 2.442 GHz LO to a differential IF at 2 MHz, from one supply of 1.62 to 1.98 V. An inductively degenerated LNA is stacked on the mixer transconductor so that both draw one current, transformer tanks serve as chokes and loads, and a folded PMOS quad drives a resistive IF load with common-mode feedback. A 3-bit MIM array trims the load tank, and a power-down pin turns every branch off.
 
-Every block is hand-written SPICE on the kit's devices. The core (rxfe_core) is drawn in Magic from the kit's device generators and simulated extracted (capacitance only) in every bench. The coils, the bias block and the IF load stay schematic, with wire-load estimates. The behavioural model is not built yet.
+Every block is hand-written SPICE on the kit's devices. The core (rxfe_core) is drawn in Magic from the kit's device generators and simulated extracted (capacitance only) in every bench. The coils, the bias block and the IF load stay schematic, with wire-load estimates. A real-number SystemVerilog model, run in Verilator, takes its parameters from block simulations at each corner and carries the IIP3 row. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 49b24e2, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
+Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 4336971, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. The two model rows come from `signoff sim signoff/rxfe.toml model model_iip3` at the five corners on commit 06c91d6, which has the same circuits. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of co
 | CMFB phase margin, 2 pF from each IF pin to vss | at least 60 deg | 65.6 deg | ff_hot | met (extracted core) |
 | Transistor IIP3, tones at 20 and 30 MHz IF, -45 dBm each (project row) | at least -20 dBm | -17.10 dBm (-15.10 dBm at tt) | ss_cold | met (extracted core) |
 | IF DC offset, 8 mismatch samples at tt | reported | -1.35 to 0.88 mV | tt | reported (extracted core) |
-| IIP3 (behavioural model) | at least -20 dBm | | | pending, model not built |
-| Model against schematic gain at 20 MHz IF | at most 1 dB | | | pending, model not built |
+| IIP3, tones at 2.444 and 2.445 GHz (behavioural model) | at least -20 dBm | -17.16 dBm (-15.15 dBm at tt) | ss_cold | met (model, from the extracted core) |
+| Model against transistor gain at 20 MHz IF | at most 1 dB | 0.08 dB | ff_hot | met (model against the extracted core) |
 
 The signoff tool labels the rows "on the schematic" because the bias block, the IF load and the coils are not drawn; its netlist of rxfe_core is the one extracted by Magic.
 
@@ -54,7 +54,7 @@ The margins over corners, the repairs toward the design aims and the runs outsid
 
 layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
 
-Figures from `signoff run signoff/rxfe_core.toml` in the same CI run (commit 49b24e2):
+Figures from `signoff run signoff/rxfe_core.toml` in the same CI run (commit 4336971):
 
 | Check | Figure | Status |
 |---|---|---|
@@ -87,12 +87,13 @@ Figures from `signoff run signoff/rxfe_core.toml` in the same CI run (commit 49b
 | circuits/coils.sp | coil_q10, xfmr_ct_q10 | lumped coil and transformer models |
 | layout/rxfe_core.tcl | rxfe_core | the drawn core, as a Magic script |
 | layout/png.py | | the layout picture, with KLayout |
+| model/rxfe_model.sv, model/rxfe_model_tb.sv | rxfe_model | the behavioural model and its stimulus |
 
-Design notes are in doc/design_review.rst (the review cases and how each is covered), doc/corners.rst (margins over corners and the runs outside CI) and doc/failures.rst (design failures met on the way).
+The datasheet is doc/datasheet.md. Design notes are in doc/design_review.rst (the review cases and how each is covered), doc/corners.rst (margins over corners and the runs outside CI), doc/model.rst (the behavioural model), doc/characterisation.rst (the long sweeps) and doc/failures.rst (design failures met on the way).
 
 ## Getting started
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under PDK_ROOT, Python 3 with numpy and pytest, GNU make, and the sign-off tool `signoff`, which judges every row of the specification at every corner and the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (signoff/pending), which is the state of this design until the behavioural model is built.
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under PDK_ROOT, Verilator 5 with a C++ compiler, Python 3 with numpy, pytest and matplotlib, GNU make, and the sign-off tool `signoff`, which judges every row of the specification at every corner and the drawn core's DRC, LVS and extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is on the pending list (signoff/pending).
 
 On a fresh machine these two commands do all set-up:
 
@@ -101,12 +102,12 @@ make gain         # draws the core, then the whole circuit at typical: trim sear
 bash .ci/run      # what CI runs: set-up, the tests, the drawn core and `signoff run` on every configuration
 ```
 
-`make check` is the test target that .ci/run calls. Other targets are `make trim` (the trim code at every corner), `make review` (the extra runs of the design review), `make layout-png`, and the margin records of doc/corners.rst: `make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`.
+`make check` is the test target that .ci/run calls. Other targets are `make model` (the behavioural model, built with Verilator into build/model), `make trim` (the trim code at every corner), `make review` (the extra runs of the design review), `make layout-png`, `make plots` and `make pins` (the datasheet's plots and pin table), `make datasheet` (its tables, from finished runs), the margin records of doc/corners.rst (`make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`) and the long sweeps of doc/characterisation.rst (`make step`, `make two-tone-sweep`, `make compression`, `make gain-if`, `make band` and `make nf-band`).
 
 ## Testbenches
 
-Every bench is a plain ngspice deck in benches/, around a common harness (benches/harness.sp): a 50 ohm RF source with 200 fF of pad capacitance, the LO behind 50 ohm, iref from a PMOS mirror on vdd, and 1 pF between the IF pins. Mixing runs use a 5 ps maximum step and a 500 ns window after 100 ns. Python scripts turn each deck's output into figures (benches/post.py, benches/loopgain.py), and benches/conversion.py runs the trim search before the gain and noise runs. The scripts have their tests in tests/.
+Every bench is a plain ngspice deck in benches/, around a common harness (benches/harness.sp): a 50 ohm RF source with 200 fF of pad capacitance, the LO behind 50 ohm, iref from a PMOS mirror on vdd, and 1 pF between the IF pins. Mixing runs use a 5 ps maximum step and a 500 ns window after 100 ns. Python scripts turn each deck's output into figures (benches/post.py, benches/loopgain.py), benches/conversion.py runs the trim search before the gain and noise runs, and benches/model.py runs the model's block simulations and the model itself (doc/model.rst). The scripts have their tests in tests/.
 
 ## Open items
 
-signoff/pending lists what is not built or not met: the iip3 and model_agreement rows and the model itself with its planted fault, and the design aims that the corners miss (gain and NF at the hot corners, the gain spread, the transistor IIP3 at ss_cold by 0.1 dB). The NF stretch goal of 4 dB is missed at the hot corners, and the S11 stretch goal of -10 dB at ff with high passives.
+Every row of the specification is built. signoff/pending lists the design aims that the corners miss (gain and NF at the hot corners, the gain spread, the transistor IIP3 at ss_cold by 0.1 dB), which gate nothing. The NF stretch goal of 4 dB is missed at the hot corners, and the S11 stretch goal of -10 dB at ff with high passives. The bias block and the IF load are not drawn.
