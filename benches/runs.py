@@ -144,16 +144,21 @@ def table(folders):
         if where not in wheres:
             wheres.append(where)
 
-    width = max(len(where) for where in wheres) + 2
-    label = max(len(f"{bench}.{name}") for bench, name in names) + 2
-    lines = ["figure".ljust(label) + "".join(where.rjust(width) for where in wheres)]
+    rows = []
     for bench, name in names:
         cells = []
         for where in wheres:
             found = [values[name] for each, run_bench, values in columns
                      if each == where and run_bench == bench and name in values]
             cells.append(f"{found[0]:.5g}" if found else "-")
-        lines.append(f"{bench}.{name}".ljust(label) + "".join(cell.rjust(width) for cell in cells))
+        rows.append((f"{bench}.{name}", cells))
+
+    # Columns as wide as their widest cell, so that no two values run together.
+    width = max(len(text) for text in [*wheres, *(cell for _, cells in rows for cell in cells)]) + 2
+    label = max(len(name) for name, _ in rows) + 2
+    lines = ["figure".ljust(label) + "".join(where.rjust(width) for where in wheres)]
+    lines += [name.ljust(label) + "".join(cell.rjust(width) for cell in cells)
+              for name, cells in rows]
     print("\n".join(lines))
     return 0
 

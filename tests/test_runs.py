@@ -165,6 +165,15 @@ def test_crossing_table(tmp_path):
     assert list(rows) == sorted(rows)
 
 
+def test_table_keeps_wide_values_apart(tmp_path):
+    write_log(tmp_path, "quad", "tt", "post.log", "low_ua = 2.2297e-05\nhigh_ua = 1\n")
+    write_log(tmp_path, "quad", "ss", "post.log", "low_ua = 3.2719e-05\nhigh_ua = 2\n")
+    result = run_script("table", tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()[1:]}
+    assert rows["quad.low_ua"] == ["3.2719e-05", "2.2297e-05"]
+
+
 def test_crossing_table_fails_on_a_bad_folder(tmp_path):
     folders = crossing_folders(tmp_path)
     write_log(folders[1], "pd", "tt_temp_85.0", "post.log", "ipd_ua = low\n")
