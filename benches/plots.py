@@ -31,9 +31,11 @@ SIZE = (6.4, 4.2)
 DPI = 100
 
 GAIN_FILE = "gain_if.csv"
+SWEEP_RECORD = "run and commit in the note Characterisation sweeps"
 GAIN_TARGET = "make gain-if"
 TWO_TONE_CORNERS = ("tt", "ss_cold")
 TWO_TONE_TARGET = "make two-tone-sweep"
+SLOPE_TOP_DBM = -40.0                      # the cubic rules below this level
 GAIN_COLUMNS = ("if_mhz", "cg_db")
 TWO_TONE_COLUMNS = ("level_dbm", "fundamental_dbm", "im3_dbm", "iip3_dbm")
 
@@ -269,9 +271,14 @@ def plot_gain_if(folder, path):
     axes.xaxis.set_major_formatter(ticker.ScalarFormatter())
     axes.set_xlabel("IF (MHz)")
     axes.set_ylabel("conversion gain (dB)")
+
+    # A 2 dB span, so that a ripple of a tenth of a dB is not drawn as a slope
+    middle = round(float(np.mean(data["cg_db"])), 1)
+    axes.set_ylim(middle - 1, middle + 1)
     netlists = ", ".join(sorted(set(data["netlist"])))
     save(figure, axes, "Conversion gain against IF",
-         f"Sweep of {GAIN_TARGET}, netlist {netlists}. From {os.path.join(folder, GAIN_FILE)}.",
+         f"Sweep of {GAIN_TARGET}, netlist {netlists}. From {os.path.join(folder, GAIN_FILE)},"
+         f" {SWEEP_RECORD}.",
          path)
 
 
@@ -284,8 +291,9 @@ def plot_two_tone(folder, path):
                           label=f"fundamental, {corner}")
         axes.plot(data["level_dbm"], data["im3_dbm"], marker="s", markersize=3,
                   linestyle="--", color=line.get_color(), label=f"IM3, {corner}")
-        slope = im3_slope(data["level_dbm"], data["im3_dbm"])
-        notes.append(f"{corner} IM3 slope {slope:.2f} dB/dB")
+        low = data["level_dbm"] <= SLOPE_TOP_DBM
+        slope = im3_slope(data["level_dbm"][low], data["im3_dbm"][low])
+        notes.append(f"{corner} IM3 slope {slope:.2f} dB/dB up to {SLOPE_TOP_DBM:g} dBm")
     axes.set_xlabel("input level per tone (dBm)")
     axes.set_ylabel("IF output (dBm)")
     axes.legend(fontsize=8)
@@ -293,7 +301,7 @@ def plot_two_tone(folder, path):
     netlist = f"netlist {', '.join(netlists)}" if netlists else "netlist not recorded in the files"
     save(figure, axes, "Two-tone fundamental and IM3 against input level",
          f"Sweep of {TWO_TONE_TARGET} at {corner_list(sweeps)}, {netlist}. {'. '.join(notes)}."
-         f" From {os.path.join(folder, 'two_tone_*.csv')}.", path)
+         f" From {os.path.join(folder, 'two_tone_*.csv')}, {SWEEP_RECORD}.", path)
 
 
 BENCH_PLOTS = {"s11": plot_s11, "trim": plot_trim, "enable": plot_enable}

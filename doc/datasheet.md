@@ -72,9 +72,17 @@ Min and max are taken over the five corners and typ is tt, except for the mismat
 
 The overall noise figure is an estimate: ngspice has no periodic noise analysis, so the quad and IF stage are taken with the LO static and referred through the conversion gain. The IIP3 row is the behavioural model's (doc/model.rst), with its parameters simulated at each corner on the extracted core. The transistor two-tone is given beside it.
 
-Results of the long sweeps, all at tt unless named and from the extracted core (doc/characterisation.rst gives their runs):
+Results of the long sweeps, from the extracted core on commits 1f5a18f and 04f0660, whose circuits are those above (the note Characterisation sweeps gives each run):
 
-SWEEPS
+| Parameter | Conditions | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Input 1 dB compression point | one tone, 20 MHz IF | -25.1 | -27.0 | -21.9 | dBm |
+| IM3 slope | two tones, -55 to -40 dBm a tone | 2.94 | 3.01 | | dB/dB |
+| Conversion gain against IF | 0.5 to 30 MHz | 22.50 to 22.61 | | | dB |
+| Conversion gain across the band | RF 2.402, 2.442 and 2.480 GHz, LO 2 MHz below | 21.86, 22.51, 22.67 | | | dB |
+| Noise figure, LNA and transconductor, worst in the band | 2.40 to 2.48 GHz | 4.12 | 2.90 | 5.30 | dB |
+
+The noise figure at ff_hot rises to 5.30 dB at 2.40 GHz, 0.2 dB under the 5.5 dB limit that the specification sets at 2.442 GHz. At the other corners the worst point in the band is 5.20 dB (ss_hot) and 2.90 dB (ff_cold).
 
 ## Load-tank trim
 
