@@ -356,33 +356,44 @@ def third_order_intercept(t, y, level_dbm, fundamental, product, start, stop, mi
     return intercept, fundamental_amplitude, product_amplitude
 
 
-def cubic_ratio(fundamental, upper, product, amplitude, decided=0.5):
+def product_angle(fundamental, upper, product):
+    """Phase in degrees of a two-tone product against 2 f1 - f2 of its tones.
+
+    A delay, a gain of either sign and a mixer leave it alone, so it is 0 for
+    an expansive and 180 for a compressive memoryless cubic.
+    """
+    values = [complex(value) for value in (fundamental, upper, product)]
+    if not all(np.isfinite(value) and value != 0 for value in values):
+        raise MeasureError("every tone of the record must be finite and present")
+    fundamental, upper, product = values
+    relative = product * upper / fundamental ** 2
+    return math.degrees(math.atan2(relative.imag, relative.real))
+
+
+def cubic_ratio(fundamental, upper, product, amplitude, sign=None, decided=0.5):
     """a3/a1 of the input cubic a1 x + a3 x^3 that gives a two-tone record's tones.
 
     fundamental, upper and product are the complex amplitudes at f1, f2 and
-    2 f1 - f2, and amplitude is the peak of each input tone. The sign comes
-    from the phase of the product against 2 f1 - f2 of the tones, which a
-    delay or a mixer leaves alone.
+    2 f1 - f2, and amplitude is the peak of each input tone. The sign of a3/a1
+    is read from the product's angle, and a product within 'decided' (as a
+    cosine) of quadrature fails unless the sign is given.
     """
-    values = [complex(value) for value in (fundamental, upper, product)]
+    angle = product_angle(fundamental, upper, product)
     amplitude = _scalar(amplitude, "amplitude")
     decided = _scalar(decided, "decided")
-    if not all(np.isfinite(value) and value != 0 for value in values):
-        raise MeasureError("every tone of the record must be finite and present")
     if amplitude <= 0:
         raise MeasureError(f"amplitude must be positive, got {amplitude:g}")
-    fundamental, upper, product = values
-
-    relative = product * upper / fundamental ** 2
-    alignment = relative.real / abs(relative)
-    if abs(alignment) < decided:
-        raise MeasureError(
-            f"the product is {math.degrees(math.atan2(relative.imag, relative.real)):.0f} degrees"
-            " from either sign of a cubic")
+    if sign is None:
+        alignment = math.cos(math.radians(angle))
+        if abs(alignment) < decided:
+            raise MeasureError(f"the product is {angle:.0f} degrees from either sign of a cubic")
+        sign = math.copysign(1.0, alignment)
+    elif sign not in (1, -1):
+        raise MeasureError(f"sign must be 1 or -1, got {sign!r}")
 
     # Both tones compress the fundamental by (9/4) a3 A^2, so r = P/F1 is
     # (3/4) u / (1 + (9/4) u) for u = (a3/a1) A^2.
-    ratio = math.copysign(abs(product) / abs(fundamental), alignment)
+    ratio = sign * abs(complex(product)) / abs(complex(fundamental))
     if ratio * 2.25 >= 0.75:
         raise MeasureError(f"product at {ratio:.3g} of the fundamental is past any cubic")
     return ratio / (0.75 - 2.25 * ratio) / amplitude ** 2

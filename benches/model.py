@@ -32,6 +32,7 @@ IIP3_LEVEL_DBM = -40.0                     # IM3 some 25 dB over the model's noi
 IIP3_RECORD = (20e-9, 20e-9 + 4e-6)        # four periods of the 1 MHz spacing
 TWO_TONE_IF = conversion.TWO_TONE_IF + (conversion.TWO_TONE_RF[1] - LO_FREQ,)
 TIMEOUT = 600
+DECIDED = 0.5                              # |cos| of the product angle that reads a sign
 
 
 # PARAMETER FILE
@@ -144,6 +145,21 @@ def commutation_transimpedance(folder, code, drain_amp):
     return meas.tone_amplitude(wave[:, 0], wave[:, 1], GAIN_IF, *conversion.WINDOW) / drain_amp
 
 
+def fit_cubic(fundamental, upper, product, amplitude):
+    """a3/a1 and the product's angle, compressive where the angle leaves the sign open.
+
+    A product near quadrature fits no real cubic. Its size still sets the
+    intercept, so a3 then takes the compressive sign that an RF model gives
+    a third-order term by default, and the angle is printed beside it.
+    """
+    angle = meas.product_angle(fundamental, upper, product)
+    if abs(math.cos(math.radians(angle))) >= DECIDED:
+        return meas.cubic_ratio(fundamental, upper, product, amplitude, decided=DECIDED), angle
+    print(f"note: the product is {angle:.0f} degrees from the tones' 2 f1 - f2, so a3 is"
+          " taken compressive", file=sys.stderr)
+    return meas.cubic_ratio(fundamental, upper, product, amplitude, sign=-1), angle
+
+
 def noise_density(nf_db, rs=SOURCE_OHMS, t0=T0):
     """Own noise of the circuit as a one-sided EMF density, V^2/Hz."""
     return 4 * meas.BOLTZMANN * t0 * rs * (10 ** (nf_db / 10) - 1)
@@ -163,7 +179,7 @@ def iip3(folder):
     fundamental, product, upper = (meas.tone_phasor(time, vif, freq_if, *conversion.WINDOW)
                                    for freq_if in TWO_TONE_IF)
     emf = 2 * meas.dbm_to_amplitude(conversion.TWO_TONE_LEVEL_DBM)
-    ratio = meas.cubic_ratio(fundamental, upper, product, emf)
+    ratio, angle = fit_cubic(fundamental, upper, product, emf)
 
     # The two-tone's own fundamental sets the commutation gain here. The
     # intercept does not depend on it, and the gain bench measures it apart.
@@ -180,6 +196,7 @@ def iip3(folder):
     post.emit("trim_code", code)
     post.emit("a1_ms", a1 * 1e3)
     post.emit("a3_over_a1", ratio)
+    post.emit("product_angle_deg", angle)
     post.emit("two_tone_iip3_dbm", conversion.TWO_TONE_LEVEL_DBM
               + 10 * math.log10(abs(fundamental) / abs(product)))
     post.emit("iip3_dbm", intercept)

@@ -192,6 +192,19 @@ Power-down with the LO running (open)
    reaches 0.6 V above vdd, which needs an oxide-stress check. A power-down
    level for vb_lo near vdd/2 is the likely fix.
 
+Model
+-----
+
+Sign of a3 undecided under the quad fault
+   The first fit of a3 failed when the two-tone product lay more than 60
+   degrees from either sign of a cubic. With the quad mirror fault at
+   ss_hot the product came out at 112 degrees, so model_iip3 exited with
+   an error there and the fault counted as not caught, although the other
+   corners failed the row. A starved quad's product fits no memoryless
+   cubic, but its size still sets the intercept. The fit now reads the sign
+   where the angle gives it and otherwise takes a3 compressive, and the
+   bench prints the angle (product_angle_deg).
+
 Layout
 ------
 

@@ -78,6 +78,41 @@ def test_cubic_ratio_refuses_a_product_in_quadrature():
         meas.cubic_ratio(1.0, 1.0, 0.01j, 0.01)
 
 
+def test_cubic_ratio_with_a_given_sign():
+    # P/F = 0.01 gives u = r / (3/4 - 9/4 r) for either sign
+    compressive = meas.cubic_ratio(1.0, 1.0, 0.01j, 0.1, sign=-1)
+    expansive = meas.cubic_ratio(1.0, 1.0, 0.01j, 0.1, sign=1)
+    assert compressive == pytest.approx(-0.01 / (0.75 + 0.0225) / 0.01)
+    assert expansive == pytest.approx(0.01 / (0.75 - 0.0225) / 0.01)
+    with pytest.raises(MeasureError, match="sign"):
+        meas.cubic_ratio(1.0, 1.0, 0.01j, 0.1, sign=0)
+
+
+@pytest.mark.parametrize("angle", [0.0, 45.0, 112.0, -170.0])
+def test_product_angle(angle):
+    product = 0.01 * np.exp(1j * np.radians(angle))
+    fundamental, upper = 2.0 * np.exp(0.7j), 2.0 * np.exp(-0.3j)
+    # the tones' own phases enter as 2 phi1 - phi2
+    shifted = product * np.exp(1j * (2 * 0.7 + 0.3))
+    assert meas.product_angle(fundamental, upper, shifted) == pytest.approx(angle, abs=1e-9)
+
+
+def test_fit_cubic_reads_the_sign_where_it_can():
+    amplitude = 2 * meas.dbm_to_amplitude(-45.0)
+    for sign in (-1, 1):
+        tones = phasors(two_tone(0.04, sign * 4.0, amplitude))
+        ratio, angle = model.fit_cubic(*tones, amplitude)
+        assert ratio == pytest.approx(sign * 100.0, rel=1e-3)
+        assert abs(angle) == pytest.approx(90 - sign * 90, abs=0.1)
+
+
+def test_fit_cubic_takes_a_product_in_quadrature_as_compressive(capsys):
+    ratio, angle = model.fit_cubic(1.0, 1.0, 0.01 * np.exp(1j * np.radians(112)), 0.1)
+    assert angle == pytest.approx(112.0)
+    assert ratio == pytest.approx(-0.01 / (0.75 + 0.0225) / 0.01)
+    assert "taken compressive" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("values", [(0.0, 1.0, 0.01), (1.0, float("nan"), 0.01),
                                     (1.0, 1.0, 0.0)])
 def test_cubic_ratio_needs_every_tone(values):

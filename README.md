@@ -19,7 +19,7 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 4336971, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. The two model rows come from `signoff sim signoff/rxfe.toml model model_iip3` at the five corners on commit 06c91d6, which has the same circuits. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
+Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit a376d48, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Every row passed in that run. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The margins over corners, the repairs toward the design aims and the runs outsid
 
 layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
 
-Figures from `signoff run signoff/rxfe_core.toml` in the same CI run (commit 4336971):
+Figures from `signoff run signoff/rxfe_core.toml` in `.ci/run` on a clean clone of commit 4336971, whose core is the one drawn now:
 
 | Check | Figure | Status |
 |---|---|---|
