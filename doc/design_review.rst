@@ -223,8 +223,8 @@ listed under "Runs" below.
      - Two model benches: model_iip3 (one two-tone, .ac runs and the
        Verilator run), where the fault is aimed, and model for the
        agreement row. model_iip3 takes about 3 minutes a corner at tt.
-       .ci/run took 1361 s on a clean clone of a376d48, 386 s of it the
-       two faults' reruns.
+       .ci/run took 1577 s on a clean clone of 6f44e61, where both
+       configurations gave SIGNOFF PASS.
      - .ci/run prints its wall time.
    * - 20
      - Wire loads are missing on many inner nets, and the kit's MIM model

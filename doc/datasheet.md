@@ -129,10 +129,10 @@ The drawn core measures 217.2 um by 226.0 um (49087 um2) and is clean in DRC (Ma
 ## Integration notes
 
 - The coils are not part of the core. The figures above assume LG = 8 nH, LS = 0.8 nH, T1 of 2 x 2 nH and T2 of 2 x 5 nH, both with k = 0.7, every coil with Q = 10 at 2.44 GHz, and 50 fF of routing on every coil net. The T1 centre tap goes to t1_c and the T2 centre tap to vdd. A coil with another Q moves the gain, the match and the trim range, and must be simulated in its place.
-- The input match is not trimmed. S11 stays below -10 dB at every code and corner with 200 fF of pad capacitance at rf_in.
-- The LO must be a differential sine or square wave of about 0.6 V peak a side from 50 ohm. The pins are AC-coupled, so their DC level is free. Other LO amplitudes are not characterised.
-- The IF pins drive at most 1 pF between them or 2 pF from each to vss, with the CMFB phase margin at least 60 degrees. The IF output impedance is about 0.9 kohm differential, so a resistive load lowers the gain in proportion. DC current must not be drawn from the IF pins.
+- The input match is not trimmed. S11 stays below -10 dB at every code and corner with 200 fF of pad capacitance at rf_in, and reaches -9.57 dB at the crossing of ff at 85 C with high R and C (Corners and margins, section Crossings).
+- Every figure was simulated with a differential sine LO of 0.6 V peak a side from 50 ohm. The pins are AC-coupled, so their DC level is free. Other LO amplitudes and waveforms are not characterised.
+- The IF pins drive at most 1 pF between them or 2 pF from each to vss, with the CMFB phase margin at least 60 degrees. The IF output impedance is 0.77 to 1.0 kohm differential over the corners, so a resistive load lowers the gain by the divider it forms with it. DC current must not be drawn from the IF pins.
 - iref must come from a source with at least 0.35 V of compliance below vdd, such as a PMOS mirror. The macro sinks it.
 - The LO should be stopped in power-down. vb_lo is pulled to vdd then, so a running LO swings the quad gates 0.6 V above vdd, which has not been checked for oxide stress, and the quad conducts at the LO troughs. The power-down figures above are taken with the LO running.
 - The supply was ideal in every simulation, so on-chip decoupling at vdd is the integrator's to size.
-- The trim code comes from the chip's register bank and is found once per part, with the LO running, by stepping the code for the largest IF gain or by a resonance measurement.
+- The trim code comes from the chip's register bank. It can be found once per part, with the LO running, by stepping the code for the largest IF gain. That method has not been simulated against the trim search of the benches.
