@@ -153,11 +153,12 @@ def fit_cubic(fundamental, upper, product, amplitude):
     a third-order term by default, and the angle is printed beside it.
     """
     angle = meas.product_angle(fundamental, upper, product)
-    if abs(math.cos(math.radians(angle))) >= DECIDED:
-        return meas.cubic_ratio(fundamental, upper, product, amplitude, decided=DECIDED), angle
-    print(f"note: the product is {angle:.0f} degrees from the tones' 2 f1 - f2, so a3 is"
-          " taken compressive", file=sys.stderr)
-    return meas.cubic_ratio(fundamental, upper, product, amplitude, sign=-1), angle
+    alignment = math.cos(math.radians(angle))
+    sign = math.copysign(1, alignment) if abs(alignment) >= DECIDED else -1
+    if abs(alignment) < DECIDED:
+        print(f"note: the product is {angle:.0f} degrees from the tones' 2 f1 - f2, so a3 is"
+              " taken compressive", file=sys.stderr)
+    return meas.cubic_ratio(fundamental, upper, product, amplitude, sign=sign), angle
 
 
 def noise_density(nf_db, rs=SOURCE_OHMS, t0=T0):

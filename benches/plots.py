@@ -241,8 +241,8 @@ def plot_trim(folder, path):
     axes.set_ylabel("T1 tank resonance (GHz)")
     axes.legend(fontsize=8)
     save(figure, axes, "Load-tank resonance against trim code",
-         f"Bench trim at {corner_list(CORNERS)}, {netlist_words(netlists)}. Runs in {folder}, {run_commit(folder)}.",
-         path)
+         f"Bench trim at {corner_list(CORNERS)}, {netlist_words(netlists)}."
+         f" Runs in {folder}, {run_commit(folder)}.", path)
 
 
 def plot_enable(folder, path):
