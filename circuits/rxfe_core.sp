@@ -9,11 +9,13 @@ xcin1 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcin2 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3                $ C', sets input Q near 1.4 with LG of 8 nH
 xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ Cn, equal to Cgd of M1 at the operating point
-xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 40.8 kohm, gate bias noise well below 50 ohm source
+xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 39.8 kohm, gate bias noise well below 50 ohm source
 
-* M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V
-xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=28
-+ ad=40.6 as=43.5 pd=288.12 ps=308.7
+* M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V.
+* Gate 2.6 ohm: 70 fingers of 4 um contacted at both ends, 1.5 ohm of poly
+* (48 ohm a square) and 1.1 ohm of poly contacts (150 ohm a head).
+xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=70
++ ad=46.2 as=47.2 pd=303.1 ps=303.6
 
 * LOAD TANK T1
 xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0        $ fixed part, plates over 10 um keep the edge term small
@@ -32,12 +34,14 @@ xbit2 t1_a t1_b trim2 vdd vss rxfe_trim_bit2
 
 * TRANSCONDUCTOR M3, M4
 * Deep n-well devices with the p-well on X (t1_c), so the body terminal is X.
-xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 20.9 kohm, gate bias behind Csh
+* Gate 5.6 ohm a device: 28 fingers of 3 um contacted at both ends, 2.9 ohm
+* of poly and 2.7 ohm of poly contacts.
+xrg3 vb_gm g3 vss sky130_fd_pr__res_high_po w=0.35 l=20          $ 20.4 kohm, gate bias behind Csh
 xrg4 vb_gm g4 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14   $ 0.7 mA, gm near 12 mS
-+ ad=12.18 as=13.92 pd=88.06 ps=100.64
-xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=14
-+ ad=12.18 as=13.92 pd=88.06 ps=100.64
+xm3 t2_a g3 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=28   $ 0.7 mA, gm near 12 mS
++ ad=16.38 as=16.38 pd=94.92 ps=94.92
+xm4 t2_b g4 t1_c t1_c sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=28
++ ad=16.38 as=16.38 pd=94.92 ps=94.92
 * Cbyp, 3.3 pF holding X at RF ground, bottom plates on vss
 xcbyp1 t1_c vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcbyp2 t1_c vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
@@ -47,8 +51,8 @@ xcbyp2 t1_c vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 * with irep at vb_gm, so V(X) follows VGS of M1. The kit's mismatch model
 * gives sigma(I)/I near 7.5 % for 20 um of replica width at this gm/Id, so
 * the replica is 40 um at 0.2 mA.
-xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm1r rep_m rep_m vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10
++ ad=6.6 as=6.6 pd=43.3 ps=43.3
 xm3r vb_gm vb_gm rep_m rep_m sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcrep vb_gm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10             $ holds vb_gm against the gate-bias ripple
@@ -58,19 +62,20 @@ xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T2 LOAD AND COUPLING
-xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7                $ tunes T2 to 2.44 GHz with the drain and Cc loads
+xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3                $ tunes T2 to 2.44 GHz with the drain and Cc loads, +0.6 % at tt
 xcc_p qs_p t2_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz, bottom on T2
 xcc_n qs_n t2_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * QUAD CURRENT SOURCES M5, M6
 xm5 qs_p vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10   $ ten bias units on a reference of 0.8 unit, 250 uA
-+ ad=11.6 as=13.92 pd=82.9 ps=99.48
++ ad=11.6 as=11.6 pd=82.9 ps=82.9
 xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
-+ ad=11.6 as=13.92 pd=82.9 ps=99.48
++ ad=11.6 as=11.6 pd=82.9 ps=82.9
 
 * SWITCHING QUAD
 * Wide devices so the on switch presents about 200 ohm to Cc and takes most
-* of the RF current from T2.
+* of the RF current from T2. Gate 16.5 ohm a device: 8 fingers of 5 um at
+* 0.35 um, contacted at both ends, 7.2 ohm of poly and 9.4 ohm of contacts.
 xm7 if_p gq_p qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 as=6.96 pd=44.64 ps=53.56
 xm8 if_n gq_n qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
@@ -86,13 +91,15 @@ xclo_p1 gq_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xclo_p2 gq_p lo_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xclo_n1 gq_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xclo_n2 gq_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 20.9 kohm, corner near 3.7 MHz
+xrlo_p vb_lo gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20      $ 20.4 kohm, corner near 3.8 MHz
 xrlo_n vb_lo gq_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends rxfe_core
 
 * TRIM BITS
 * Unit capacitor 5.6 um square (66 fF), so the seven steps are about 2.3 %
-* of the resonance. Each switch is 4 um fingers, 16 um of width per unit pair,
+* of the resonance. Bit 2 uses 5.5 um units, because the switches' off
+* capacitance made four full units step 2.6 % against 2.1 to 2.4 % for the
+* codes beside it. Each switch is 4 um fingers, 16 um of width per unit pair,
 * about 12 ohm for bit 2 and a Q near 40 at 2.44 GHz for every bit.
 .subckt rxfe_trim_bit0 a b bit vdd vss
 xca a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
@@ -117,14 +124,14 @@ xpull_b gate nb vdd vss rxfe_trim_pull
 .ends rxfe_trim_bit1
 
 .subckt rxfe_trim_bit2 a b bit vdd vss
-xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xca3 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xca4 a na sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcb3 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcb4 b nb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xca1 a na sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xca2 a na sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xca3 a na sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xca4 a na sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb1 b nb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb2 b nb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb3 b nb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb4 b nb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xsw na gate nb vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
 + ad=9.28 as=10.44 pd=73.28 ps=82.44
 xdrv bit gate vdd vss rxfe_trim_driver

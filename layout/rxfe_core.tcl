@@ -1,13 +1,14 @@
 # SIZES RE-SET AFTER EXTRACTION
 set ct1_size 11.0
-set ct2_size 6.7
+set ct2_size 5.3
 set m56_width 80
+set msb_size 5.5    ;# trim bit 2 units, lighter than 5.6 so the code 3 to 4 step matches its neighbours
 
 # MATCHING
-# done: M1r beside M1, between two dummy fingers shorted to vss
-# done: M3 and M4 interdigitated in one row, near common centroid (7 units each)
-# done: quad as two common-centroid pairs (ABBAABBA), M7/M8 and M9/M10
-# done: M5 and M6 interdigitated (ABBABAABBA)
+# done: M1r above M1 in the same 4 um fingers, between two dummy fingers on vss
+# done: M3 and M4 interdigitated in one row, ABBA repeated (14 units each), end dummies
+# done: quad as two common-centroid pairs (ABBAABBA), M7/M8 and M9/M10, end dummies
+# done: M5 and M6 interdigitated (ABBABAABBA), end dummies
 # done: trim units in one array with a ring of shorted dummies
 # done: Cint and Csh of both sides mirrored about the core axis
 
@@ -96,14 +97,22 @@ proc place {name device x y params {flip 0}} {
     set dev($name,ry) [expr {$bh * 0.0025 - 0.265}]
 }
 
-proc mos {name type x y w l nf} {
+# Short fingers are spread to the generator's minimum effective length.
+# With both ends contacted (ends 2) the generator's interleaving is turned off,
+# and the pitch is widened to 0.54 um where the heads of neighbouring fingers
+# belong to different gates.
+proc mos {name type x y w l nf {ends 1} {pitch 0.48}} {
     global dev
-    place $name sky130_fd_pr__$type $x $y [list w $w l $l nf $nf]
+    set extra {}
+    if {$ends == 2 && $l < 0.26} {
+        lappend extra min_allc 0
+        if {$pitch > 0.48} { lappend extra min_effl [expr {$pitch - 0.295}] }
+    }
+    place $name sky130_fd_pr__$type $x $y [concat [list w $w l $l nf $nf] $extra]
     set dev($name,w) $w
     set dev($name,l) $l
     set dev($name,nf) $nf
-    # short fingers are spread to the generator's minimum effective length
-    set dev($name,p) [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
+    set dev($name,p) [expr {$nf > 1 && $l < 0.185 ? $pitch : $l + 0.29}]
     set dev($name,gy) [expr {[string match p* $type] ? 0.32 : 0.275}]
 }
 
@@ -226,9 +235,9 @@ cap xcin1 18 18 28.3 1
 cap xcin2 18 50 28.3 1
 cap xcgs 47 20 8.3
 cap xcn 47 7 5.5
-res xrg1 56 61 40
-mos xm1 nfet_01v8_lvt 70 30 10 0.15 28
-mos xm1r nfet_01v8_lvt 84 30 10 0.15 6
+res xrg1 44 61 40
+mos xm1 nfet_01v8_lvt 72 30 4 0.15 70 2
+mos xm1r nfet_01v8_lvt 72 42 4 0.15 12
 mos xmpd_m nfet_01v8 84 45 1 0.15 1
 
 # lna_in on the bottom plates of Cin
@@ -236,72 +245,117 @@ rect m3 3 32 8 36
 pin lna_in m3 3 0 8 4
 
 # M1
+# Seventy fingers of 4 um, contacted at both ends: the heads are merged into
+# poly, li and m1 bars with an m2 and m3 strap over each, so the gate sees
+# about 2 ohm. Sources and drains leave on m2, m3 and m4 bars inside the body.
 set s {}; set d {}
-for {set k 0} {$k <= 28} {incr k} { if {$k % 2} { lappend d $k } else { lappend s $k } }
-sdbus xm1 $s 25.3 29.5
-sdbus xm1 $d 30.5 34.7
-set g0 {}; set g1 {}
-for {set j 0} {$j < 28} {incr j} { if {$j % 2} { lappend g1 $j } else { lappend g0 $j } }
-set xg [expr {70 - $dev(xm1,rx) - 0.8}]
-gbar xm1 b $g0 [expr {$xg - 0.15}]
-gbar xm1 t $g1 [expr {$xg - 0.15}]
-wire m1 0.3 $xg [pady xm1 b] $xg [pady xm1 t]
+for {set k 0} {$k <= 70} {incr k} { if {$k % 2} { lappend d $k } else { lappend s $k } }
+sdbus xm1 $s 28.3 29.8
+sdbus xm1 $d 30.2 31.7
+set x1 [expr {[sx xm1 0] - 0.2}]
+set x2 [expr {[sx xm1 70] + 0.2}]
+rect via2 [expr {$x1 + 0.1}] 28.4 [expr {$x2 - 0.1}] 29.68
+rect via2 [expr {$x1 + 0.1}] 30.32 [expr {$x2 - 0.1}] 31.6
+rect m3 $x1 28.3 $x2 29.78
+rect m3 $x1 30.22 $x2 31.7
+rect via3 [expr {$x1 + 0.1}] 28.4 [expr {$x2 - 0.1}] 29.65
+rect via3 [expr {$x1 + 0.1}] 30.35 [expr {$x2 - 0.1}] 31.6
+rect m4 $x1 28.3 $x2 29.75
+rect m4 $x1 30.25 $x2 31.7
+
+# gate heads joined into bars, both ends
+set hx1 [expr {[gx xm1 0] - 0.12}]
+set hx2 [expr {[gx xm1 69] + 0.12}]
+set xgl [expr {72 - $dev(xm1,rx) - 0.9}]
+set xgr [expr {72 + $dev(xm1,rx) + 0.9}]
+foreach sg {-1 1} {
+    set e [expr {30 + $sg * 2.0}]
+    rect poly $hx1 [expr {$e + $sg * 0.11}] $hx2 [expr {$e + $sg * 0.44}]
+    rect li $hx1 [expr {$e + $sg * 0.19}] $hx2 [expr {$e + $sg * 0.36}]
+    rect m1 $hx1 [expr {$e + $sg * 0.16}] $hx2 [expr {$e + $sg * 0.48}]
+    rect via1 $hx1 [expr {$e + $sg * 0.19}] $hx2 [expr {$e + $sg * 0.45}]
+    rect m2 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.16}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.1}]
+    rect via2 $hx1 [expr {$e + $sg * 0.3}] $hx2 [expr {$e + $sg * 0.96}]
+    rect m3 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.2}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.1}]
+}
+foreach x [list $xgl $xgr] {
+    rect m2 [expr {$x - 0.3}] 27.0 [expr {$x + 0.3}] 33.0
+    rect m3 [expr {$x - 0.3}] 27.0 [expr {$x + 0.3}] 33.0
+}
 
 # g1: Cin, C', Cn and rg1 to the M1 gates
-via $xg 30 1 4
+via $xgl 32.4 3 4
 wire m4 1.0 37 7 37 50
-wire m4 1.0 37 30 $xg 30
+wire m4 1.0 37 32.4 $xgl 32.4
 wire m4 1.0 32 18 37 18
 wire m4 1.0 32 50 37 50
 wire m4 1.0 37 20 42.5 20
 wire m4 1.0 37 7 44.5 7
-via 56 [rpad xrg1 b] 1 4
-wire m4 1.0 56 30 56 [rpad xrg1 b]
+via 44 [rpad xrg1 b] 1 4
+wire m4 1.0 37 [rpad xrg1 b] 44 [rpad xrg1 b]
 
-# m1_s: M1 sources, C' bottom plate, pin
-via 70 27.4 2 3 3.0 3.6
-wire m3 3.0 70 1.5 70 27.4
-pin m1_s m3 68.5 0 71.5 1
-lassign [cbot xcgs] x y
-wire m4 0.6 $x $y 70 $y
-via 70 $y 3 4
+# m1_s: M1 sources down an m4 plate to the pin, C' bottom plate on its edge
+rect m4 51.5 0 [expr {$x2 - 1.0}] 29.75
+pin m1_s m4 60 0 64 1
 
-# t1_a from the M1 drains
-via 74.5 32.6 2 5 3.6 3.2
+# t1_a: the M1 drains up to an m5 strap over the row
+# 252 via3 cuts on each bar and seven via4 cuts for 1.4 mA
+foreach k {3 13 23 35 47 57 67} {
+    via [sx xm1 $k] 31.0 4 5
+}
+rect m5 [expr {$x1 + 1.0}] 29.9 [expr {$xc - 6.96}] 33.6
 
-# M1r between dummy fingers 0 and 5, all of whose terminals sit on vss
-sdbus xm1r {0 1 3 5 6} 25.3 29.5
-sdbus xm1r {2 4} 30.5 34.7
-rect m2 [expr {[sx xm1r 2] - 0.2}] 30.5 [expr {[sx xm1r 4] + 0.2}] [expr {[pady xm1r t] + 0.2}]
-gbar xm1r t {1 3}
-gbar xm1r b {2 4} {} 86.3
-cut1 [sx xm1r 2] [pady xm1r t]
+# Cn to t1_b on m3 under the m1_s plate
+wire m3 0.6 49.0 5.0 49.0 2.0
+wire m3 0.6 49.0 2.0 [expr {$xc + 11.25}] 2.0
+via [expr {$xc + 11.25}] 2.0 3 5
+
+# M1r between dummy fingers 0 and 11, all of whose terminals sit on vss
+sdbus xm1r {0 1 3 5 7 9 11 12} 40.2 41.8
+sdbus xm1r {2 4 6 8 10} 42.2 43.8
+gbar xm1r t {1 3 5 7 9}
+gbar xm1r b {2 4 6 8 10}
 rect m1 [expr {[sx xm1r 2] - 0.115}] [top xm1r] [expr {[sx xm1r 2] + 0.115}] [pady xm1r t]
-cut1 86.1 [pady xm1r b]
-via 86.1 [pady xm1r b] 2 3
-wire m3 0.5 86.1 [pady xm1r b] 86.1 32.6
-wire m3 0.5 86.1 32.6 84 32.6
-via 84 32.6 2 3
+rect m1 [expr {[sx xm1r 10] - 0.115}] [pady xm1r b] [expr {[sx xm1r 10] + 0.115}] [bot xm1r]
 rect m1 [expr {[sx xm1r 0] - 0.115}] [expr {[pady xm1r b] - 0.115}] [expr {[gx xm1r 0] + 0.145}] [expr {[bot xm1r] + 0.6}]
-rect m1 [expr {[gx xm1r 5] - 0.145}] [expr {[top xm1r] - 0.6}] [expr {[sx xm1r 6] + 0.115}] [expr {[pady xm1r t] + 0.115}]
+rect m1 [expr {[gx xm1r 11] - 0.145}] [expr {[top xm1r] - 0.6}] [expr {[sx xm1r 12] + 0.115}] [expr {[pady xm1r t] + 0.115}]
 
-# rep_m: M1r, rg1, the power-down switch, up to M3r
-wire m3 0.5 84 32.6 84 [rpad xrg1 t]
-via 56 [rpad xrg1 t] 1 3
-wire m3 0.5 56 [rpad xrg1 t] 84 [rpad xrg1 t]
+# rep_m: M1r drains, rg1, the power-down switch, up to M3r
+set xrep 77.5
+rect m2 [expr {[sx xm1r 2] - 0.2}] 42.2 [expr {$xrep + 0.3}] 43.8
+via $xrep 43.0 2 3
+wire m3 0.5 $xrep 43.0 $xrep 82
+wire m3 0.5 $xrep 45 83.78 45
+via 44 [rpad xrg1 t] 1 3
+wire m3 0.5 44 [rpad xrg1 t] 84 [rpad xrg1 t]
 cut1 83.78 45
 via 83.78 45 2 3
 
-# LNA vss: guard rings and the M1r sources
-rect m2 60 22.4 92 23.4
-ringtap xm1 b
+# vss: the M1r sources on their own m4 strap to the pin
+set x1r [expr {[sx xm1r 0] - 0.2}]
+set x2r [expr {[sx xm1r 12] + 0.2}]
+rect via2 [expr {$x1r + 0.1}] 40.3 [expr {$x2r - 0.1}] 41.7
+rect m3 $x1r 40.2 $x2r 41.8
+rect via3 [expr {$x1r + 0.1}] 40.3 [expr {$x2r - 0.1}] 41.7
+rect m4 $x1r 40.2 $x2r 41.8
+rect m4 $x1r 40.2 [expr {$x1r + 6}] 80
+rect m4 0 68 [expr {$x1r + 6}] 80
+
+# LNA vss: guard rings, the power-down switch, the trim dummies
+rect m2 48 22.4 92 23.4
+wire m2 0.4 49 23 49 30
+rect m1 [expr {72 - $dev(xm1,rx) - 0.145}] 29.8 49 30.2
+cut1 49 30
+ringtap xm1 l 0.6 0.6
 ringtap xm1r b
-foreach x {64 67 73 76} { cut1 $x [expr {30 - $dev(xm1,ry)}]; rect m2 [expr {$x - 0.16}] 23 [expr {$x + 0.16}] 24.3 }
-foreach x {83 85} { cut1 $x [expr {30 - $dev(xm1r,ry)}]; rect m2 [expr {$x - 0.16}] 23 [expr {$x + 0.16}] 24.3 }
-rect m2 [expr {[sx xm1r 0] - 0.2}] 23 [expr {[sx xm1r 0] + 0.4}] 25.3
+ringtap xm1r l
+foreach x [list [expr {$x1r + 1}] [expr {$x1r + 3}] [expr {$x1r + 5}]] { cut1 $x [expr {42 - $dev(xm1r,ry)}] }
 rect m1 84.105 44.6 88 45.4
 cut1 87.8 45
-wire m2 0.32 87.8 45 87.8 23
+via 87.8 45 2 4
+wire m4 0.6 [expr {$x1r + 5.7}] 45 87.8 45
+wire m2 0.32 87.8 45 91.5 45
+wire m2 0.32 91.5 23 91.5 45
 rect m1 [expr {84 - 0.145}] [expr {[pady xmpd_m b] - 0.3}] [expr {84 + 0.145}] [expr {[pady xmpd_m b] + 0.115}]
 
 # TANK CAPACITOR CT1 AND TRIM ARRAY
@@ -325,8 +379,8 @@ for {set c 0} {$c < 6} {incr c} {
     set sg [expr {$flip ? -1 : 1}]
     for {set r 0} {$r < 6} {incr r} {
         set y [rowy $r]
-        cap xu_${c}_$r $x $y 5.6 $flip
         set b [bit $c $r]
+        cap xu_${c}_$r $x $y [expr {$b eq "2" ? $msb_size : 5.6}] $flip
         if {$b eq "d"} {
             rect m4 [expr {$x + $sg * 1.6}] [expr {$y - 1}] [expr {$x + $sg * 3.5}] [expr {$y + 1}]
             continue
@@ -361,7 +415,7 @@ via 95.75 22.9 2 3
 # t1_a and t1_b: pins, CT1, the M1 drains and the top-plate straps
 foreach sg {-1 1} {
     set xp [expr {$xc + $sg * 11.25}]
-    wire m5 2.0 $xp 1.0 $xp 32.6
+    wire m5 3.0 $xp 1.5 $xp 32.1
     wire m5 2.0 [expr {$xc + $sg * 6.96}] 32.6 [expr {$xc + $sg * 17.46}] 32.6
     wire m5 2.0 [expr {$xc + $sg * 17.46}] 32.6 [expr {$xc + $sg * 17.46}] [rowy 4]
     wire m5 2.0 [expr {$xc + $sg * 6.96}] 32.6 [expr {$xc + $sg * 6.96}] [rowy 4]
@@ -369,13 +423,8 @@ foreach sg {-1 1} {
     rect m4 $xt 11 $xp 13
     via $xp 12 4 5
 }
-wire m5 2.0 74.5 32.6 [expr {$xc - 6.96}] 32.6
 pin t1_a m5 [expr {$xc - 12.25}] 0 [expr {$xc - 10.25}] 1
 pin t1_b m5 [expr {$xc + 10.25}] 0 [expr {$xc + 12.25}] 1
-lassign [cbot xcn] x y
-wire m4 0.6 $x $y $x 2
-wire m4 1.0 $x 2 [expr {$xc + 11.25}] 2
-via [expr {$xc + 11.25}] 2 4 5
 
 # TRIM SWITCHES, DRIVERS AND PULLS
 # One row a bit: driver, pull of the a node, switch on the axis, pull of the
@@ -518,50 +567,107 @@ proc dnwell {x1 y1 x2 y2} {
 }
 
 # TRANSCONDUCTOR M3, M4
-# One row of 14 two-finger units on a shared source (t1_c): M3 on a, M4 on b.
+# One row of 28 two-finger units on a shared source (t1_c), M3 on a and M4 on
+# b in ABBA order, with a dummy finger at each end. Fingers of 3 um contacted
+# at both ends keep each device's gate near 6 ohm. Bars inside the body, a
+# drains on top, sources in the middle, b drains below: the drains rise and
+# fall on m3, and the sources leave at both row ends on m4.
 set y34 136.0
-mos xm34 nfet_01v8_lvt $xc $y34 6 0.15 28
-set owner {a b b a a b b a b a a b b a}
-set str(s) {}; set str(a) {}; set str(b) {}
-for {set k 0} {$k <= 28} {incr k} {
-    if {$k % 2 == 0} { lappend str(s) $k } else { lappend str([lindex $owner [expr {$k / 2}]]) $k }
+mos xm34 nfet_01v8_lvt $xc $y34 3 0.15 58 2 0.54
+set owner [string repeat {a b b a } 7]
+set str(s) {0 58}; set str(a) {}; set str(b) {}
+for {set k 1} {$k <= 57} {incr k} {
+    if {$k % 2} { lappend str(s) $k } else { lappend str([lindex $owner [expr {($k - 2) / 2}]]) $k }
 }
 set rx34 $dev(xm34,rx)
-sdbus xm34 $str(a) [expr {$y34 + 1.6}] [expr {$y34 + 2.9}]
-sdbus xm34 $str(s) [expr {$y34 - 0.65}] [expr {$y34 + 0.65}] [expr {$xc - $rx34 - 0.16}] [expr {$xc + $rx34 + 0.16}]
-sdbus xm34 $str(b) [expr {$y34 - 2.9}] [expr {$y34 - 1.6}]
+set xse [expr {$rx34 + 4.7}]
+array set bar34 {a {0.8 1.4} s {-0.35 0.35} b {-1.4 -0.8}}
+foreach o {a s b} {
+    lassign $bar34($o) lo hi
+    set y1 [expr {$y34 + $lo}]
+    set y2 [expr {$y34 + $hi}]
+    if {$o eq "s"} {
+        sdbus xm34 $str(s) $y1 $y2 [expr {$xc - $rx34 - 0.16}] [expr {$xc + $rx34 + 0.16}]
+        set x1 [expr {$xc - $rx34 - 0.16}]
+        set x2 [expr {$xc + $rx34 + 0.16}]
+    } else {
+        sdbus xm34 $str($o) $y1 $y2
+        set x1 [expr {[sx xm34 [lindex $str($o) 0]] - 0.2}]
+        set x2 [expr {[sx xm34 [lindex $str($o) end]] + 0.2}]
+    }
+    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    if {$o eq "s"} { set x1 [expr {$xc - $xse}]; set x2 [expr {$xc + $xse}] }
+    rect m3 $x1 $y1 $x2 $y2
+}
 ringtap xm34 l
 ringtap xm34 r
-cut1 [expr {$xc - $rx34}] $y34
-cut1 [expr {$xc + $rx34}] $y34
+cut1 [expr {$xc - $rx34}] [expr {$y34 - 0.0}]
+cut1 [expr {$xc + $rx34}] [expr {$y34 - 0.0}]
 
-# gates: each unit has one contact on top and one below, stubs to m2 bars
-set xl [expr {$xc - 8.9}]
-set xr [expr {$xc + 8.9}]
-array set lvl {a 4.7 b 5.7}
+# source bar on m4 too, and out to both row ends
+rect via3 [expr {$xc - $xse + 0.1}] [expr {$y34 - 0.25}] [expr {$xc + $xse - 0.1}] [expr {$y34 + 0.25}]
+rect m4 [expr {$xc - $xse}] [expr {$y34 - 0.35}] [expr {$xc + $xse}] [expr {$y34 + 0.35}]
+foreach sg {-1 1} {
+    set xe [expr {$xc + $sg * ($xse - 0.8)}]
+    rect m3 [expr {$xe - 0.8}] [expr {$y34 - 1.0}] [expr {$xe + 0.8}] [expr {$y34 + 1.0}]
+    rect m4 [expr {$xe - 0.8}] [expr {$y34 - 1.0}] [expr {$xe + 0.8}] [expr {$y34 + 1.0}]
+    rect via3 [expr {$xe - 0.6}] [expr {$y34 - 0.8}] [expr {$xe + 0.6}] [expr {$y34 + 0.8}]
+    via $xe $y34 4 5     ;# X: one via4 cut each end, 85 via3 along the bar, 1.44 mA in all
+}
+
+# drains: a up and b down on m3 risers to collectors, m4 laid over them
+foreach o {a b} sg {1 -1} {
+    set yc1 [expr {$y34 + $sg * 5.0}]
+    set yc2 [expr {$y34 + $sg * 6.2}]
+    foreach k $str($o) {
+        set x [sx xm34 $k]
+        rect m3 [expr {$x - 0.2}] [expr {$y34 + $sg * 1.0}] [expr {$x + 0.2}] $yc1
+    }
+    set x1 [expr {[sx xm34 [lindex $str($o) 0]] - 0.2}]
+    set x2 [expr {[sx xm34 [lindex $str($o) end]] + 0.2}]
+    rect m3 $x1 $yc1 $x2 $yc2
+    rect via3 [expr {$x1 + 0.1}] [expr {min($yc1, $yc2) + 0.1}] [expr {$x2 - 0.1}] [expr {max($yc1, $yc2) - 0.1}]
+    rect m4 $x1 $yc1 $x2 $yc2
+    set ycol($o) [expr {($yc1 + $yc2) / 2.0}]
+}
+
+# gates: both heads of every finger, stubs to m2 bars, a inner and b outer
+set xl [expr {$xc - $rx34 - 2.0}]
+set xr [expr {$xc + $rx34 + 2.0}]
+array set lvl {a 3.2 b 4.2}
 foreach o {a b} { set gxs($o) {} }
-for {set u 0} {$u < 14} {incr u} {
-    set o [lindex $owner $u]
-    foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] sd {b t} sg {-1 1} {
-        set x [gx xm34 $j]
+for {set j 1} {$j <= 56} {incr j} {
+    set o [lindex $owner [expr {($j - 1) / 2}]]
+    set x [gx xm34 $j]
+    foreach sd {b t} sg {-1 1} {
         set yb [expr {$y34 + $sg * $lvl($o)}]
         rect m1 [expr {$x - 0.145}] [pady xm34 $sd] [expr {$x + 0.145}] $yb
         cut1 $x $yb
-        lappend gxs($o) $x
     }
+    lappend gxs($o) $x
 }
 foreach sg {-1 1} {
     set ya [expr {$y34 + $sg * $lvl(a)}]
     set yb [expr {$y34 + $sg * $lvl(b)}]
-    rect m2 [expr {$xl - 0.2}] [expr {$ya - 0.2}] [expr {[tcl::mathfunc::max {*}$gxs(a)] + 0.16}] [expr {$ya + 0.2}]
-    rect m2 [expr {[tcl::mathfunc::min {*}$gxs(b)] - 0.16}] [expr {$yb - 0.2}] [expr {$xr + 0.2}] [expr {$yb + 0.2}]
+    rect m2 [expr {$xl - 0.2}] [expr {$ya - 0.3}] [expr {[tcl::mathfunc::max {*}$gxs(a)] + 0.16}] [expr {$ya + 0.3}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$gxs(b)] - 0.16}] [expr {$yb - 0.3}] [expr {$xr + 0.2}] [expr {$yb + 0.3}]
 }
-wire m2 0.4 $xl [expr {$y34 - $lvl(a)}] $xl [expr {$y34 + $lvl(a)}]
-wire m2 0.4 $xr [expr {$y34 - $lvl(b)}] $xr [expr {$y34 + $lvl(b)}]
+wire m2 0.4 $xl [expr {$y34 - 6.0}] $xl [expr {$y34 + 5.0}]
+wire m2 0.4 $xr [expr {$y34 - 6.0}] $xr [expr {$y34 + 5.0}]
+
+# dummy fingers 0 and 57: both heads tied to the outer source strips
+foreach j {0 57} k {0 58} {
+    foreach sd {b t} {
+        set yp [pady xm34 $sd]
+        rect m1 [expr {min([sx xm34 $k], [gx xm34 $j]) - 0.145}] [expr {$yp - 0.115}] \
+            [expr {max([sx xm34 $k], [gx xm34 $j]) + 0.145}] [expr {$yp + 0.115}]
+        rect m1 [expr {[sx xm34 $k] - 0.115}] [expr {min($yp, $y34)}] [expr {[sx xm34 $k] + 0.115}] [expr {max($yp, $y34)}]
+    }
+}
 
 # M3 and M4 share one deep n-well, its p-well tied to t1_c through the ring
-dnwell [expr {$xc - 9.8}] [expr {$y34 - 6.6}] [expr {$xc + 9.8}] [expr {$y34 + 6.6}]
-tapstrip [expr {$xc - 8}] [expr {$y34 - 6.63}] [expr {$xc + 8}] [expr {$y34 - 6.63}]
+dnwell [expr {$xc - $rx34 - 3.2}] [expr {$y34 - 7.2}] [expr {$xc + $rx34 + 3.2}] [expr {$y34 + 7.2}]
+tapstrip [expr {$xc - 8}] [expr {$y34 - 7.23}] [expr {$xc + 8}] [expr {$y34 - 7.23}]
 
 # REPLICA M3r
 set y3r 113.0
@@ -584,7 +690,7 @@ tapstrip [expr {$xc - 3}] [expr {$y3r + 6.23}] [expr {$xc + 3}] [expr {$y3r + 6.
 # vb_gm: M3r drain and gates down to the bias line, rg3, rg4, Crep, pin
 via $xc [expr {$y3r + 1.6}] 2 3
 wire m3 0.5 $xc [expr {$y3r + 1.6}] $xc 109
-wire m3 0.5 0.5 109 [expr {$xc + 12.3}] 109
+wire m3 0.5 0.5 109 [expr {$xc + 21.5}] 109
 pin vb_gm m3 0 108.75 0.5 109.25
 
 # rep_m from M1r into the replica sources
@@ -595,73 +701,91 @@ via [expr {$xc - 1.2}] 111.4 2 4
 
 # vdd to both deep n-well rings
 foreach x [list [expr {$xc - 2}] $xc [expr {$xc + 2}]] { cut1 $x [expr {$y3r - 6.23}] }
-wire m2 0.4 $xc [expr {$y3r + 6.23}] $xc [expr {$y34 - 6.63}]
+wire m2 0.4 $xc [expr {$y3r + 6.23}] $xc [expr {$y34 - 7.23}]
 cut1 $xc [expr {$y3r + 6.23}]
-cut1 $xc [expr {$y34 - 6.63}]
+cut1 $xc [expr {$y34 - 7.23}]
 wire m2 0.32 81.5 107 [expr {$xc + 27.2}] 107
 wire m2 0.32 81.5 105 81.5 107
 wire m2 0.32 [expr {$xc + 27.2}] 105 [expr {$xc + 27.2}] 107
 
 # GATE DIVIDERS AND BYPASS
 # a side flipped so that the top plates face the axis, b side as drawn
-set yc 134.0
-foreach sg {-1 1} s {a b} n {1 2} r {3 4} {
+set yc 136.0
+foreach sg {-1 1} s {a b} r {3 4} {
     set f [expr {$sg < 0}]
-    cap xcsh_$s [expr {$xc + $sg * 23}] $yc 14 $f
-    cap xcint_$s [expr {$xc + $sg * 41}] $yc 11.5 $f
-    cap xcbyp$n [expr {$xc + $sg * 66}] $yc 28.3 $f
-    res xrg$r [expr {$xc + $sg * 12.3}] 127 20
+    cap xcsh_$s [expr {$xc + $sg * 30.5}] $yc 14 $f
+    cap xcint_$s [expr {$xc + $sg * 46.5}] $yc 11.5 $f
+    res xrg$r [expr {$xc + $sg * 21.5}] 119 20
 
-    # g3 and g4 on m5: gates, Csh, Cint, rg3 or rg4
+    # g3 and g4 on m5: gates, Csh, Cint, and rg3 or rg4 on m2
     set xg [expr {$sg < 0 ? $xl : $xr}]
-    via $xg 138 2 5
-    via [expr {$xc + $sg * 12.3}] [rpad xrg$r t] 1 5
-    wire m5 2.0 $xg 138 [lindex [ctop xcint_$s] 0] 138
-    via [lindex [ctop xcsh_$s] 0] 138 4 5
-    via [lindex [ctop xcint_$s] 0] 138 4 5
-
-    # t1_c on m5: Csh bottom plate tab, Cbyp top plate
-    lassign [cbot xcsh_$s] x y
-    rect m4 $x 130 [expr {$x + $sg * 2.5}] 132
-    via [expr {$x + $sg * 1.8}] 131 4 5
-    via [lindex [ctop xcbyp$n] 0] 131 4 5
+    via $xg 140 2 5
+    wire m5 2.0 $xg 140 [lindex [ctop xcint_$s] 0] 140
+    via [lindex [ctop xcsh_$s] 0] 140 4 5
+    via [lindex [ctop xcint_$s] 0] 140 4 5
+    set xr3 [expr {$xc + $sg * 21.5}]
+    cut1 $xr3 [rpad xrg$r t]
+    wire m2 0.4 $xr3 [rpad xrg$r t] $xg [rpad xrg$r t]
 
     # tank end from the inner strap up to the Cint bottom plate
-    set xt [expr {$xc + $sg * 41}]
-    rect m3 [expr {$xt - 1}] 125 [expr {$xt + 1}] [expr {$yc - 5.8}]
-    via $xt 125.5 3 5 1.2 1.2
+    set xt [expr {$xc + $sg * 46.5}]
+    rect m3 [expr {$xt - 1}] 117 [expr {$xt + 1}] [expr {$yc - 5.8}]
+    via $xt 118 3 5 1.2 1.2
     set xs [expr {$xc + $sg * 6.96}]
     wire m5 2.0 $xs [rowy 4] $xs 112
     wire m5 2.0 $xs 112 $xt 112
-    wire m5 2.0 $xt 112 $xt 125.5
+    wire m5 2.0 $xt 112 $xt 118
 
     # vb_gm to the far end of the resistor
-    set xr3 [expr {$xc + $sg * 12.3}]
     via $xr3 [rpad xrg$r b] 1 3
     wire m3 0.5 $xr3 [rpad xrg$r b] $xr3 109
 }
-via $xc $y34 2 5
-wire m5 2.0 $xc $y34 $xc 131
-wire m5 2.0 1.0 131 [lindex [ctop xcbyp2] 0] 131
-pin t1_c m5 0 130 1 132
 
-# Cbyp and Crep bottom plates to vss
-cap xcrep 28 118 10
-lassign [cbot xcrep] x y
-rect m4 [expr {$x - 0.2}] [expr {$y - 1}] 40.5 [expr {$y + 1}]
+# X (t1_c): the source ends, both Csh bottom plates, Cbyp, the pin
+# A 6.5 um m5 strap carries the 1.4 mA of the stack from the pin to the row
+# ends, and Cbyp sits beside the pin so its return to vss is short.
+cap xcbyp1 55.0 $yc 28.3 1
+cap xcbyp2 24.0 $yc 28.3
+set xsl [expr {$xc - $xse + 0.8}]
+set xsr [expr {$xc + $xse - 0.8}]
+rect m5 0 126.5 $xsl 133.0
+rect m5 [expr {$xsl - 1.0}] 126.5 [expr {$xsl + 1.0}] [expr {$y34 + 1.0}]
+rect m5 [expr {$xsr - 1.0}] 126.5 [expr {$xsr + 1.0}] [expr {$y34 + 1.0}]
+lassign [cbot xcsh_b] x y
+rect m5 [expr {$xsr - 1.0}] 126.5 [expr {$x + 1.0}] 133.0
+foreach s {a b} sg {-1 1} {
+    lassign [cbot xcsh_$s] x y
+    via $x 131 4 5
+}
+foreach n {1 2} { via [lindex [ctop xcbyp$n] 0] 131 4 5 }
+pin t1_c m5 0 127 1 132.5
+
+# b drains up to T2 through the row on m5, beside CT2
+# T2 drains, 0.7 mA a side: 73 and 68 via2 cuts on the bars, 146 via3 on the
+# a collector, one via4 cut for b here and one for a at the CT2 node.
+set xdb [expr {$xc + 10.0}]
+via $xdb $ycol(b) 4 5
+wire m5 2.0 $xdb $ycol(b) $xdb 158
+
+# vss: the pin, a strap up the left edge, and the Cbyp bottom plates on m3
+pin vss m4 0 70 1 80
+rect m4 0 70 6.0 122
+rect via3 0.3 110.8 5.7 121.6
+rect m3 0 110.5 71 122.2
+rect m4 6 75 11.5 77
+via 11 76 2 4
+
+# Crep, from vb_gm to the trim drivers' vss on the right
+cap xcrep 196 134 10
 lassign [ctop xcrep] x y
 rect m4 [expr {$x - 1}] 109 [expr {$x + 1}] $y
 via $x 109 3 4
-lassign [cbot xcbyp1] x y
-rect m4 39.5 [expr {$y - 1}] [expr {$x + 0.2}] [expr {$y + 1}]
-wire m4 1.0 40 76 40 $y
-via 40 76 2 4
-lassign [cbot xcbyp2] x y
-rect m4 [expr {$x - 0.2}] [expr {$y - 1}] 210.5 [expr {$y + 1}]
-wire m4 1.0 210 105 210 $y
-via 210 105 3 4
+wire m3 0.5 [expr {$xc + 21.5}] 109 $x 109
+lassign [cbot xcrep] x y
+wire m4 1.0 $x 105 $x $y
+via $x 105 3 4
 wire m3 0.5 [expr {$xc + 26.2}] 99.15 [expr {$xc + 26.2}] 105
-wire m3 0.5 [expr {$xc + 26.2}] 105 210 105
+wire m3 0.5 [expr {$xc + 26.2}] 105 $x 105
 via [expr {$xc + 26.2}] 99.15 2 3
 
 # T2 LOAD AND COUPLING
@@ -670,44 +794,74 @@ set y2 160.0
 cap xct2 $xc $y2 $ct2_size
 cap xcc_p [expr {$xc - 23}] 166 30
 cap xcc_n [expr {$xc + 23}] 166 30 1
-foreach sg {-1 1} net {t2_a t2_b} yd [list [expr {$y34 + 2.25}] [expr {$y34 - 2.25}]] {
+foreach sg {-1 1} {
     set xd [expr {$xc + $sg * 6.85}]
-    rect m2 [expr {$xc + $sg * 5.4}] [expr {$yd - 0.65}] [expr {$xc + $sg * 7.25}] [expr {$yd + 0.65}]
-    via $xd $yd 2 4 0.6 0.6
-    wire m4 0.8 $xd $yd $xd $y2
+    wire m4 1.0 $xd [expr {$sg < 0 ? $ycol(a) : 150.0}] $xd $y2
     set xt [expr {$sg < 0 ? [lindex [ctop xct2] 0] - 1 : [lindex [cbot xct2] 0] - 0.24}]
     rect m4 $xt [expr {$y2 - 1}] [expr {$xc + $sg * 7.5}] [expr {$y2 + 1}]
     via $xd $y2 4 5
     set xe [expr {$sg < 0 ? 1.0 : $xe2 - 1.0}]
-    wire m5 2.0 $xd $y2 $xe $y2
+    wire m5 6.0 $xd $y2 $xe $y2
 }
-pin t2_a m5 0 159 1 161
-pin t2_b m5 [expr {$xe2 - 1}] 159 $xe2 161
+pin t2_a m5 0 157 1 163
+pin t2_b m5 [expr {$xe2 - 1}] 157 $xe2 163
 
 # QUAD CURRENT SOURCES M5, M6
-# Ten two-finger units, M5 (a, qs_p) and M6 (b, qs_n), on the vdd sources
+# Ten two-finger units, M5 (a, qs_p) and M6 (b, qs_n), on the vdd sources,
+# between two dummy fingers whose terminals all sit on vdd. The source bar is
+# laid over on m3 and m4 and reaches an m5 strap to the vdd pin through five
+# via4 stacks.
 set y56 190.0
 set w56 [expr {$m56_width / 10.0}]
-mos xm56 pfet_01v8_lvt $xc $y56 $w56 1 20
+mos xm56 pfet_01v8_lvt $xc $y56 $w56 1 22
 set own56 {a b b a b a a b b a}
-set s56(s) {}; set s56(a) {}; set s56(b) {}
-for {set k 0} {$k <= 20} {incr k} {
-    if {$k % 2 == 0} { lappend s56(s) $k } else { lappend s56([lindex $own56 [expr {$k / 2}]]) $k }
+set s56(s) {0 22}; set s56(a) {}; set s56(b) {}
+for {set k 1} {$k <= 21} {incr k} {
+    if {$k % 2} { lappend s56(s) $k } else { lappend s56([lindex $own56 [expr {($k - 2) / 2}]]) $k }
 }
 set rx56 $dev(xm56,rx)
 set hw56 [expr {$w56 / 2.0}]
 sdbus xm56 $s56(a) [expr {$y56 - $hw56 + 0.3}] [expr {$y56 - 1.6}]
 sdbus xm56 $s56(s) [expr {$y56 - 0.9}] [expr {$y56 + 0.9}] [expr {$xc - $rx56 - 0.16}] [expr {$xc + $rx56 + 0.16}]
 sdbus xm56 $s56(b) [expr {$y56 + 1.6}] [expr {$y56 + $hw56 - 0.3}]
+set x1 [expr {[sx xm56 1] - 0.2}]
+set x2 [expr {[sx xm56 21] + 0.2}]
+rect via2 [expr {$x1 + 0.1}] [expr {$y56 - 0.6}] [expr {$x2 - 0.1}] [expr {$y56 + 0.6}]
+rect m3 [expr {$xc - $rx56 - 0.16}] [expr {$y56 - 0.7}] [expr {$xc + $rx56 + 0.16}] [expr {$y56 + 0.7}]
+rect via3 [expr {$x1 + 0.1}] [expr {$y56 - 0.6}] [expr {$x2 - 0.1}] [expr {$y56 + 0.6}]
+rect m4 $x1 [expr {$y56 - 0.7}] $x2 [expr {$y56 + 0.7}]
+foreach k {3 7 11 15 19} { via [sx xm56 $k] $y56 4 5 }   ;# 0.5 mA: 196 via2, 195 via3, 5 via4
+rect m5 0 186 [expr {$x2 - 0.3}] 194
+pin vdd m5 0 186 1 194
+
+# gates: bars over fingers 1 to 20, joined outside the ring on m2
 set all {}
-for {set j 0} {$j < 20} {incr j} { lappend all $j }
+for {set j 1} {$j <= 20} {incr j} { lappend all $j }
 set xj56 [expr {$xc - $rx56 - 0.8}]
-gbar xm56 t $all [expr {$xj56 - 0.15}]
-gbar xm56 b $all [expr {$xj56 - 0.15}]
-rect m1 [expr {$xj56 - 0.15}] [pady xm56 b] [expr {$xj56 + 0.15}] [pady xm56 t]
-via $xj56 [expr {$y56 - 1.5}] 1 3
+gbar xm56 t $all
+gbar xm56 b $all
+set ry56 $dev(xm56,ry)
+foreach sd {t b} sg {1 -1} {
+    set yp [pady xm56 $sd]
+    set yo [expr {$y56 + $sg * ($ry56 + 0.8)}]
+    cut1 [gx xm56 1] $yp
+    wire m2 0.32 [gx xm56 1] $yp [gx xm56 1] $yo
+    wire m2 0.32 [gx xm56 1] $yo $xj56 $yo
+}
+wire m2 0.32 $xj56 [expr {$y56 - $ry56 - 0.8}] $xj56 [expr {$y56 + $ry56 + 0.8}]
+via $xj56 [expr {$y56 - 1.5}] 2 3
 wire m3 0.5 1.0 [expr {$y56 - 1.5}] $xj56 [expr {$y56 - 1.5}]
 pin vb_p m3 0 [expr {$y56 - 1.75}] 1 [expr {$y56 - 1.25}]
+
+# dummy fingers 0 and 21 tied to the outer vdd strips at both heads
+foreach j {0 21} k {0 22} {
+    foreach sd {b t} {
+        set yp [pady xm56 $sd]
+        rect m1 [expr {min([sx xm56 $k], [gx xm56 $j]) - 0.115}] [expr {$yp - 0.115}] \
+            [expr {max([sx xm56 $k], [gx xm56 $j]) + 0.115}] [expr {$yp + 0.115}]
+        rect m1 [expr {[sx xm56 $k] - 0.115}] [expr {min($yp, $y56)}] [expr {[sx xm56 $k] + 0.115}] [expr {max($yp, $y56)}]
+    }
+}
 ringtap xm56 l 1.0 1.0
 ringtap xm56 r 1.0 1.0
 cut1 [expr {$xc - $rx56}] $y56
@@ -716,7 +870,8 @@ set yqa [expr {($y56 - $hw56 + 0.3 + $y56 - 1.6) / 2.0}]
 set yqb [expr {($y56 + 1.6 + $y56 + $hw56 - 0.3) / 2.0}]
 
 # SWITCHING QUAD
-# M7 (a) and M8 (b) on qs_p, M9 (a) and M10 (b) on qs_n, each pair ABBAABBA.
+# M7 (a) and M8 (b) on qs_p, M9 (a) and M10 (b) on qs_n, each pair ABBAABBA
+# between two dummy fingers on its source.
 # The n device mirrors the p device with the LO sides swapped, so the a
 # drains are if_p and the b drains if_n in both.
 set yq 205.0
@@ -724,10 +879,10 @@ set ownq {a b b a a b b a}
 foreach side {p n} sg {-1 1} {
     set x0 [expr {$xc + $sg * 9}]
     set d xq$side
-    mos $d pfet_01v8_lvt $x0 $yq 5 0.35 16
-    set sq(s) {}; set sq(a) {}; set sq(b) {}
-    for {set k 0} {$k <= 16} {incr k} {
-        if {$k % 2 == 0} { lappend sq(s) $k } else { lappend sq([lindex $ownq [expr {$k / 2}]]) $k }
+    mos $d pfet_01v8_lvt $x0 $yq 5 0.35 18
+    set sq(s) {0 18}; set sq(a) {}; set sq(b) {}
+    for {set k 1} {$k <= 17} {incr k} {
+        if {$k % 2} { lappend sq(s) $k } else { lappend sq([lindex $ownq [expr {($k - 2) / 2}]]) $k }
     }
     set rq $dev($d,rx)
     sdbus $d $sq(a) [expr {$yq + 1.2}] [expr {$yq + 2.2}]
@@ -739,8 +894,8 @@ foreach side {p n} sg {-1 1} {
     # gate stubs to m2 bars, a inner and b outer; a joins on the outer side
     array set lq {a 4.3 b 5.3}
     set gq(a) {}; set gq(b) {}
-    for {set j 0} {$j < 16} {incr j} {
-        set o [lindex $ownq [expr {$j / 2}]]
+    for {set j 1} {$j <= 16} {incr j} {
+        set o [lindex $ownq [expr {($j - 1) / 2}]]
         set x [gx $d $j]
         foreach sd {b t} s2 {-1 1} {
             set yb [expr {$yq + $s2 * $lq($o)}]
@@ -760,6 +915,15 @@ foreach side {p n} sg {-1 1} {
         } else {
             rect m2 [expr {[tcl::mathfunc::min {*}$gq(a)] - 0.16}] [expr {$ya - 0.2}] [expr {$xo + 0.2}] [expr {$ya + 0.2}]
             rect m2 [expr {$xn - 0.2}] [expr {$yb - 0.2}] [expr {[tcl::mathfunc::max {*}$gq(b)] + 0.16}] [expr {$yb + 0.2}]
+        }
+    }
+    # end dummies tied to the outer source strips at both heads
+    foreach j {0 17} k {0 18} {
+        foreach sd {b t} {
+            set yp [pady $d $sd]
+            rect m1 [expr {min([sx $d $k], [gx $d $j]) - 0.115}] [expr {$yp - 0.115}] \
+                [expr {max([sx $d $k], [gx $d $j]) + 0.155}] [expr {$yp + 0.115}]
+            rect m1 [expr {[sx $d $k] - 0.115}] [expr {min($yp, $yq)}] [expr {[sx $d $k] + 0.115}] [expr {max($yp, $yq)}]
         }
     }
     set qx($side,o) $xo
@@ -845,10 +1009,11 @@ wire m3 0.5 [expr {$xc - 19}] 196 [expr {$xe2 - 0.5}] 196
 pin vb_lo m3 [expr {$xe2 - 0.5}] 195.75 $xe2 196.25
 
 # SUPPLIES AND DC PINS
-wire m2 0.32 0.5 76 87.8 76
-pin vss m2 0 75.6 0.5 76.4
-wire m2 0.32 0.5 107 81.5 107
-pin vdd m2 0 106.6 0.5 107.4
+wire m2 0.32 11 76 87.8 76
+wire m2 0.32 7.6 107 81.5 107
+wire m4 1.6 7.6 107 7.6 190
+via 7.6 107 2 4
+via 7.6 190 4 5
 wire m2 0.32 [expr {$xc + 27.2}] 107 215 107
 via 215 107 2 4
 wire m4 1.0 215 107 215 $y56
@@ -857,24 +1022,36 @@ wire m3 0.5 215 $y56 [expr {$xc + $rx56}] $y56
 via [expr {$xc + $rx56}] $y56 2 3
 
 # pd: the two power-down switches
-nf1 xmpd_gm nfet_01v8 14 116 1 0.15
+nf1 xmpd_gm nfet_01v8 5 104 1 0.15
 wire m2 0.32 0.5 70 86 70
 pin pd m2 0 69.6 0.5 70.4
 wire m2 0.32 86 70 86 [pady xmpd_m t]
 cut1 86 [pady xmpd_m t]
 rect m1 84 [expr {[pady xmpd_m t] - 0.115}] 86 [expr {[pady xmpd_m t] + 0.115}]
-via 14 70 2 4
-rect m1 13.855 [pady xmpd_gm t] 14.145 117.2
-via 14 117.2 1 4
-wire m4 0.5 14 70 14 117.2
-cut1 13.78 116
-via 13.78 116 2 3
-wire m3 0.5 13.78 116 13.78 109
-rect m1 14.105 115.8 15.46 116.2
-cut1 15.3 116
-wire m2 0.32 15.3 116 40 116
-via 40 116 2 4
+rect m1 4.855 [pady xmpd_gm t] 5.145 105.6
+cut1 5 105.6
+wire m2 0.32 5 105.6 9 105.6
+wire m2 0.32 9 70 9 105.6
+cut1 [sx xmpd_gm 0] 104
+via [sx xmpd_gm 0] 104 2 3
+wire m3 0.5 [sx xmpd_gm 0] 104 [sx xmpd_gm 0] 109
+rect m1 [sx xmpd_gm 1] 103.8 6.6 104.2
+cut1 6.45 104
+via 6.45 104 2 4
+rect m4 5.5 103.4 6.8 104.6
 pin pdb m2 0 65.8 1.5 66.2
+
+# GATE FINGERS
+# make rc adds the in-finger poly resistance, which extraction stops short of.
+set gates [open build/layout/rxfe_core.gates w]
+puts $gates "device gate finger_w_um l_um fingers ends"
+puts $gates "xm1 g1 $dev(xm1,w) $dev(xm1,l) $dev(xm1,nf) 2"
+puts $gates "xm3 g3 $dev(xm34,w) $dev(xm34,l) 28 2"
+puts $gates "xm4 g4 $dev(xm34,w) $dev(xm34,l) 28 2"
+foreach name {xm7 xm8 xm9 xm10} gate {gq_p gq_n gq_n gq_p} row {xqp xqp xqn xqn} {
+    puts $gates "$name $gate $dev($row,w) $dev($row,l) 8 2"
+}
+close $gates
 
 gds write build/layout/rxfe_core.gds
 quit -noprompt
