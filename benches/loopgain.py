@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import meas
-import post
+from meas import bode, gain_margin, phase_margin, read_loop, value_at
 
 LOAD_CASES = (("diff", "loop_diff.txt"), ("cm", "loop_cm.txt"))
 SENSE_FILE = "sense_dc.txt"
@@ -13,23 +13,9 @@ SENSE_FILE = "sense_dc.txt"
 CHECK_FREQUENCY = 1e3  # Hz
 GAIN_MIN_DB = 20.0
 SENSE_ERROR_MAX = 20e-3  # V
-MIN_POINTS = 10
 
 
 # INPUT FILES
-
-def read_loop(path):
-    table = meas.read_wrdata(path, 3)
-    frequency = table[:, 0]
-    loop = table[:, 1] + 1j * table[:, 2]
-    if len(frequency) < MIN_POINTS:
-        raise meas.MeasureError("%s has only %d points" % (path, len(frequency)))
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise meas.MeasureError("%s: frequencies are not positive and rising" % path)
-    if np.any(loop == 0):
-        raise meas.MeasureError("%s holds a zero loop gain" % path)
-    return frequency, loop
-
 
 def read_sense_error(path):
     # wrdata puts the scale of the operating-point plot ahead of the value
@@ -40,51 +26,6 @@ def read_sense_error(path):
 
 
 # LOOP FIGURES
-
-def bode(frequency, loop):
-    """Magnitude in dB and phase in degrees, unwrapped from the lowest frequency."""
-    magnitude_db = 20 * np.log10(np.abs(loop))
-    phase_deg = np.degrees(np.unwrap(np.angle(loop)))
-    return magnitude_db, phase_deg
-
-
-def value_at(frequency, values, target):
-    if not frequency[0] <= target <= frequency[-1]:
-        raise meas.MeasureError("%g Hz lies outside the sweep" % target)
-    return float(np.interp(np.log10(target), np.log10(frequency), values))
-
-
-def phase_margin(frequency, loop):
-    """Lowest margin over every downward unity crossing, and its frequency."""
-    magnitude_db, phase_deg = bode(frequency, loop)
-    crossings = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
-    if len(crossings) == 0:
-        raise meas.MeasureError("no unity-gain crossing in the sweep")
-    margins = []
-    for k in crossings:
-        share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
-        phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
-        log_frequency = np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])
-        margins.append((180.0 + phase, 10 ** log_frequency))
-    return min(margins)
-
-
-def gain_margin(frequency, loop):
-    """Lowest margin in dB over every crossing of -180 degrees (modulo 360), and its frequency."""
-    magnitude_db, phase_deg = bode(frequency, loop)
-    turns = np.floor((phase_deg + 180.0) / 360.0)
-    crossings = np.nonzero(turns[:-1] != turns[1:])[0]
-    if len(crossings) == 0:
-        raise meas.MeasureError("the phase does not reach -180 degrees in the sweep")
-    margins = []
-    for k in crossings:
-        level = 360.0 * max(turns[k], turns[k + 1]) - 180.0
-        share = (phase_deg[k] - level) / (phase_deg[k] - phase_deg[k + 1])
-        gain = magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k])
-        log_frequency = np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])
-        margins.append((-gain, 10 ** log_frequency))
-    return min(margins)
-
 
 def evaluate_case(frequency, loop):
     magnitude_db, phase_deg = bode(frequency, loop)
@@ -138,19 +79,19 @@ def evaluate(run_folder):
 
 def main():
     try:
-        margin, cases, sense_error, failures = evaluate(post.run_folder())
+        margin, cases, sense_error, failures = evaluate(meas.run_folder())
         for failure in failures:
             print("loopgain: pm_deg set to 0, %s" % failure, file=sys.stderr)
 
-        post.emit("pm_deg", margin)
+        meas.emit("pm_deg", margin)
         for name, case in cases.items():
             if case["margin"] is not None:
-                post.emit("pm_%s_deg" % name, case["margin"])
+                meas.emit("pm_%s_deg" % name, case["margin"])
             if case["crossover"] is not None:
-                post.emit("crossover_%s_mhz" % name, case["crossover"] / 1e6)
-        post.emit("gain_1k_db", min(case["gain_db"] for case in cases.values()))
-        post.emit("feedback_sign_1k", 1 if all(case["negative"] for case in cases.values()) else -1)
-        post.emit("sense_error_mv", sense_error * 1e3)
+                meas.emit("crossover_%s_mhz" % name, case["crossover"] / 1e6)
+        meas.emit("gain_1k_db", min(case["gain_db"] for case in cases.values()))
+        meas.emit("feedback_sign_1k", 1 if all(case["negative"] for case in cases.values()) else -1)
+        meas.emit("sense_error_mv", sense_error * 1e3)
     except meas.MeasureError as error:
         print("loopgain: %s" % error, file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -11,6 +12,21 @@ class MeasureError(ValueError):
 
 class NoResonance(MeasureError):
     """A well-formed sweep that holds no resonance."""
+
+
+# RUN FOLDER AND FIGURES
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise MeasureError("SIGNOFF_DIR is not set to a run folder")
+    return folder
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
 
 
 # INPUT CHECKS
@@ -397,6 +413,70 @@ def cubic_ratio(fundamental, upper, product, amplitude, sign=None, decided=0.5):
     if ratio * 2.25 >= 0.75:
         raise MeasureError(f"product at {ratio:.3g} of the fundamental is past any cubic")
     return ratio / (0.75 - 2.25 * ratio) / amplitude ** 2
+
+
+# LOOP GAIN
+
+LOOP_MIN_POINTS = 10
+
+
+def read_loop(path):
+    """Frequency and complex loop gain of a three-column wrdata file of an .ac sweep."""
+    table = read_wrdata(path, 3)
+    frequency = table[:, 0]
+    loop = table[:, 1] + 1j * table[:, 2]
+    if len(frequency) < LOOP_MIN_POINTS:
+        raise MeasureError(f"{path} has only {len(frequency)} points")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies are not positive and rising")
+    if np.any(loop == 0):
+        raise MeasureError(f"{path} holds a zero loop gain")
+    return frequency, loop
+
+
+def bode(frequency, loop):
+    """Magnitude in dB and phase in degrees, unwrapped from the lowest frequency."""
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop)))
+    return magnitude_db, phase_deg
+
+
+def value_at(frequency, values, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep")
+    return float(np.interp(np.log10(target), np.log10(frequency), values))
+
+
+def phase_margin(frequency, loop):
+    """Lowest margin over every downward unity crossing, and its frequency."""
+    magnitude_db, phase_deg = bode(frequency, loop)
+    crossings = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
+    if len(crossings) == 0:
+        raise MeasureError("no unity-gain crossing in the sweep")
+    margins = []
+    for k in crossings:
+        share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
+        phase = phase_deg[k] + share * (phase_deg[k + 1] - phase_deg[k])
+        log_frequency = np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])
+        margins.append((180.0 + phase, 10 ** log_frequency))
+    return min(margins)
+
+
+def gain_margin(frequency, loop):
+    """Lowest margin in dB over every crossing of -180 degrees (modulo 360), and its frequency."""
+    magnitude_db, phase_deg = bode(frequency, loop)
+    turns = np.floor((phase_deg + 180.0) / 360.0)
+    crossings = np.nonzero(turns[:-1] != turns[1:])[0]
+    if len(crossings) == 0:
+        raise MeasureError("the phase does not reach -180 degrees in the sweep")
+    margins = []
+    for k in crossings:
+        level = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+        share = (phase_deg[k] - level) / (phase_deg[k] - phase_deg[k + 1])
+        gain = magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k])
+        log_frequency = np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])
+        margins.append((-gain, 10 ** log_frequency))
+    return min(margins)
 
 
 # IF LOAD

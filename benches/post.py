@@ -7,27 +7,14 @@ import sys
 
 import numpy as np
 
-import loopgain
 import meas
+from meas import emit, run_folder
 
 TANK_TARGET = 2.44e9
 UNTRIMMED_CODE = 4
 CODES = range(8)
 BAND = (2.40e9, 2.48e9)
 LO_FREQ = 2.442e9
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not os.path.isdir(folder):
-        raise meas.MeasureError("SIGNOFF_DIR is not set to a run folder")
-    return folder
-
-
-def emit(name, value):
-    if not math.isfinite(value):
-        raise meas.MeasureError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
 
 
 def whole_lo_window(start, periods=250):
@@ -257,14 +244,14 @@ def bias_loop(folder):
     check_open_copy(folder)
 
     # loop gain
-    frequency, loop = loopgain.read_loop(os.path.join(folder, "loop_gain"))
-    magnitude_db, phase_deg = loopgain.bode(frequency, loop)
-    gain_1k = loopgain.value_at(frequency, magnitude_db, LOOP_CHECK)
-    phase_1k = loopgain.value_at(frequency, phase_deg, LOOP_CHECK)
+    frequency, loop = meas.read_loop(os.path.join(folder, "loop_gain"))
+    magnitude_db, phase_deg = meas.bode(frequency, loop)
+    gain_1k = meas.value_at(frequency, magnitude_db, LOOP_CHECK)
+    phase_1k = meas.value_at(frequency, phase_deg, LOOP_CHECK)
     if math.cos(math.radians(phase_1k)) <= 0:
         raise meas.MeasureError(f"positive feedback at 1 kHz, phase {phase_1k:.0f} degrees")
-    phase_margin, unity = loopgain.phase_margin(frequency, loop)
-    gain_margin, _ = loopgain.gain_margin(frequency, loop)
+    phase_margin, unity = meas.phase_margin(frequency, loop)
+    gain_margin, _ = meas.gain_margin(frequency, loop)
 
     # start-up
     time, irep = irep_record(folder, "ramp")

@@ -1,7 +1,8 @@
 """Figures of signoff sim folders, as tables.
 
 Usage: runs.py samples RUN BENCH FIGURE...   (every mismatch sample, mean, sigma and largest)
-       runs.py table RUN...                  (every figure of every run folder RUN)
+       runs.py table RUN...                  (every figure of every run folder RUN, each bench
+                                              at every point)
 """
 
 import os
@@ -131,27 +132,63 @@ def samples(folder, bench, names):
 
 # TABLE
 
+RES_CODE = re.compile(r"^res_code(\d+)_ghz$")
+TRIM_CODES = 8
+
+
+def absence_reason(bench, name, values):
+    """Why a run printed no figure name, where the run itself says so; None otherwise."""
+    code = RES_CODE.match(name)
+    if bench == "trim" and code:
+        outside = values.get("codes_outside_sweep", 0)
+        printed = sum(1 for each in values if RES_CODE.match(each))
+        if outside >= 1 and printed + outside == TRIM_CODES:
+            return f"code {code.group(1)} has no resonance inside the sweep"
+    if bench == "cmfb_loop" and name.startswith("crossover_") and values.get("pm_deg") == 0:
+        return "the loop failed a gate, so pm_deg is 0 and no crossover is given"
+    return None
+
+
 def table(folders):
-    """One column a run, one row a bench figure, over every folder given."""
-    columns = []
+    """One column a run, one row a bench figure, over every folder given.
+
+    Every bench must have run at every column. A figure that a run left out
+    is an error unless the run gives the reason itself, and is then printed
+    as "not run" with that reason below the table.
+    """
+    runs_by_key = {}
     for folder in folders:
         for bench, runs in run_figures(folder).items():
             for where, values in runs.items():
-                columns.append((where, bench, values))
-    names = sorted({(bench, name) for _, bench, values in columns for name in values})
+                if (bench, where) in runs_by_key:
+                    raise meas.MeasureError(f"{folder}: {bench} at {where} is in two folders")
+                runs_by_key[bench, where] = values
     wheres = []
-    for where, _, _ in columns:
+    for _, where in runs_by_key:
         if where not in wheres:
             wheres.append(where)
+    benches = sorted({bench for bench, _ in runs_by_key})
+    for bench in benches:
+        missing = [where for where in wheres if (bench, where) not in runs_by_key]
+        if missing:
+            raise meas.MeasureError(f"{bench} has no run at {', '.join(missing)}")
 
-    rows = []
-    for bench, name in names:
-        cells = []
-        for where in wheres:
-            found = [values[name] for each, run_bench, values in columns
-                     if each == where and run_bench == bench and name in values]
-            cells.append(f"{found[0]:.5g}" if found else "-")
-        rows.append((f"{bench}.{name}", cells))
+    rows, not_run = [], []
+    for bench in benches:
+        names = sorted({name for where in wheres for name in runs_by_key[bench, where]})
+        for name in names:
+            cells = []
+            for where in wheres:
+                values = runs_by_key[bench, where]
+                if name in values:
+                    cells.append(f"{values[name]:.5g}")
+                    continue
+                reason = absence_reason(bench, name, values)
+                if reason is None:
+                    raise meas.MeasureError(f"{bench} at {where} printed no {name}")
+                cells.append("not run")
+                not_run.append(f"{bench}.{name} at {where}: {reason}")
+            rows.append((f"{bench}.{name}", cells))
 
     # Columns as wide as their widest cell, so that no two values run together.
     width = max(len(text) for text in [*wheres, *(cell for _, cells in rows for cell in cells)]) + 2
@@ -159,6 +196,8 @@ def table(folders):
     lines = ["figure".ljust(label) + "".join(where.rjust(width) for where in wheres)]
     lines += [name.ljust(label) + "".join(cell.rjust(width) for cell in cells)
               for name, cells in rows]
+    if not_run:
+        lines += ["", "Not run:"] + [f"  {line}" for line in not_run]
     print("\n".join(lines))
     return 0
 

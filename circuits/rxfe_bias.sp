@@ -48,7 +48,7 @@ xns5 ns4 vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 * ss_cold and leaves xrcg too little VDS.
 xrgsrc rgate vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 2.9 uA
 xrgdio rgate rgate rlevel vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 2.9 uA, near the density of xrcg
-xrgres rlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 150 k, 0.44 V
+xrgres rlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 147 k, 0.44 V
 * irep units
 xrep1 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ ten PMOS units, 200 uA
 xrep2 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -62,17 +62,17 @@ xrep9 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32
 xrep10 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * QUAD GATE BIAS REPLICA
-xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=46   $ 46 k, 0.46 V at 10 uA
+xrlo vdd losrc vss sky130_fd_pr__res_high_po w=0.35 l=46   $ 45.7 k, 0.46 V at 10 uA
 xplo vb_lo vb_lo losrc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ a tenth of a quad device
 xnlo vb_lo vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ NMOS unit
 xclo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, slewed from vdd by 10 uA at enable
 xlpu vb_lo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the quad off in power-down
 
 * VDD/2 REFERENCE
-xrr1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 150 k, 6 uA at tt
+xrr1 vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=150   $ 147 k, 6 uA at tt
 xrr2 vref rbot vss sky130_fd_pr__res_high_po w=0.35 l=150   $ equal to xrr1
 xrsw rbot pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 k on, 4 mV of vref error at most
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, 60 ns with the 75 k divider
+xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF, 60 ns with the 73 k divider
 
 * WIRE LOADS
 * Estimates for the inner nets, 5 fF each; the port nets carry theirs in rxfe.

@@ -1,7 +1,7 @@
 .subckt rxfe_ifload if_p if_n sense cm_in vref vb_n pd vdd vss
 
 * LOAD RESISTORS
-* 500 ohm at typical; 2.85 um wide so the contact heads stay a small share
+* 491 ohm at typical; 2.85 um wide so the contact heads stay a small share
 xr_p if_p sense vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 xr_n sense if_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 

@@ -29,7 +29,7 @@ The figures in this note come from two commits. ``make step``,
 ``make compression``, ``make gain-if``, ``make band`` and ``make nf-band``
 ran on commit 1f5a18f, and ``make two-tone-sweep`` on commit 04f0660. We
 ran each target from the root of an export of its commit
-(``git archive``), so that uncommitted work in the shared tree could not
+(``git archive``), so that no uncommitted change in the working tree could
 enter. On the extracted core the trim search picked code 3 at tt, 2 at
 ss_cold, 1 at ss_hot and 6 at both fast corners in every run, which are
 the codes of the CI run.

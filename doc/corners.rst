@@ -189,6 +189,10 @@ core, which is what the sign-off simulates (the sign-off run above unless named)
      - tt
      - met
 
+The gain aim is also given at its worst crossing (section Crossings). The
+NF and IIP3 aims have figures at the five corners only, because NF and
+IIP3 were not run at the crossings.
+
 Three attempts were made, each with ``signoff sim`` at the corners named,
 on the extracted core unless a figure is marked schematic. The starting point is commit 4538055: gain 18.10 dB at
 ff_hot and 25.28 dB at ss_cold, NF 5.08 dB at ff_hot and 4.99 dB at
@@ -404,7 +408,9 @@ Crossings
 
 ``make crossings`` on commit 0b35628, extracted core, each block's
 shortest bench once at each crossing (mismatch samples left out). The
-passive crossings take their corners from benches/crossings.toml.
+passive crossings take their corners from benches/crossings.toml. The
+benches are trim, s11, idd, pd, enable, cmfb_loop and cg, and neither the
+noise bench nor the two-tone bench was run.
 
 .. list-table::
    :header-rows: 1

@@ -5,9 +5,17 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan (cases 1 to 12), and again on the first cut's
 netlist before the core was drawn (cases 13 to 24). Our own reading of the
 plan added case 25. Each row gives the failing case, its severity, what the
-design does about it and the test or run that covers it. Each figure says
-whether it comes from the schematic or the extracted core, and the runs are
-listed under "Runs" below.
+design does about it and the test or run that covers it.
+
+The first review worked by reading and hand calculation, so the figures of
+the failing cases 1 to 12 are hand calculations. The second review
+simulated the first cut (commit 49cd987) with decks of its own, which are
+not part of the project, so the failing cases 13 to 24 give a figure only
+where a run of the project made it. Every other figure names its run by
+one of the labels under "Runs" below and says whether it comes from the
+schematic or the extracted core, or it is marked as a hand calculation.
+The resistances and MIM capacitances given as the kit's are its models at
+tt and 27 C, read from an .op or .ac of one device alone.
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +31,17 @@ listed under "Runs" below.
        puts IIP3 near -24 dBm. The -40 dBm gain tone would already reach
        quad cut-off.
      - high
-     - The quad runs at 250 uA a side into a 1 kohm load, with the stack at
-       1.4 mA. On the first cut (200 uA) the cg bench at -40 dBm and
-       -50 dBm gave 22.57 and 22.60 dB at tt, and 26.43 and 26.49 dB at
-       ss_cold (schematic), within 0.2 dB. The transistor two-tone at
-       -45 dBm a tone gives -17.10 dBm at ss_cold, the worst corner
-       (extracted).
+     - The quad runs at 250 uA a side into two 491 ohm load resistors (the
+       kit's value at tt), with the stack at 1.396 mA at tt (headroom
+       0b35628, schematic). On the first cut (200 uA) the cg bench at
+       -40 dBm and -50 dBm gave 22.57 and 22.60 dB at tt, and 26.43 and
+       26.49 dB at ss_cold (review f3b9a5f, schematic), within 0.2 dB. The
+       transistor two-tone at -45 dBm a tone gives -17.10 dBm at ss_cold,
+       the worst corner (CI 49b24e2, extracted).
      - Runs cg and cg_small (``make review``); row iip3_schematic from the
        two_tone bench; row iip3 from the model (bench model_iip3), worst
-       -17.16 dBm at ss_cold. The two-tone level sweep is ``make
-       two-tone-sweep`` (Characterisation).
+       -17.16 dBm at ss_cold (CI a376d48). The two-tone level sweep is
+       ``make two-tone-sweep`` (Characterisation).
    * - 2
      - With a sine LO and PMOS thresholds near 1 V, both devices of a pair
        can be off at each LO crossing, which cuts the commutation gain. A
@@ -41,32 +50,36 @@ listed under "Runs" below.
      - Kept, after a comparison. Cc ties each quad source node to the low
        common-mode impedance of T2, so the node cannot follow the LO at
        twice its frequency and the quad conducts in pulses (0.21 to
-       9.1 uA at the crossing over the corners, schematic). A copy with a
-       trap at 2 fLO in T2's centre tap frees the sources and conducts at
-       the crossing, but loses gain and intercept at the worst corners
-       (Corners and margins, section Quad comparison).
+       9.1 uA at the crossing over the corners, quad_lo in quad-compare
+       2cd9f1e, schematic). A copy with a trap at 2 fLO in T2's centre tap
+       frees the sources and conducts at the crossing, but loses gain and
+       intercept at the worst corners (Corners and margins, section Quad
+       comparison).
      - ``make quad-compare``; bench quad_lo (``make review``, schematic)
        prints quad_crossover_min_ua. Row model_agreement at every corner:
        the model's commutation block comes from a transient of T2, Cc, M5,
        M6, the quad and the IF load, and the worst gain error is 0.08 dB at
-       ff_hot (extracted).
+       ff_hot (CI a376d48, model against the extracted core).
    * - 3
      - The Miller capacitance of M1 follows the T1 tuning and moves the
        input conductance, so S11 degrades at the fast corners and at codes
        0 and 1.
      - high
-     - Cn (MIM, equal to Cgd of M1 at the operating point, 65 fF) from T1
-       end b to the gate. S11 is below -11 dB at every code and corner. The
-       spread over codes is still 2.5 dB at tt (-13.8 to -16.3 dB),
-       against the 1 dB the review asked for.
+     - Cn (MIM, 5.5 um on a side, 64 fF in the kit's model at tt) from T1
+       end b to the gate, sized to the Cgd of M1 at the operating point.
+       The operating-point run that gave that Cgd is not recorded. On the first cut S11 was below -11 dB at every
+       code and corner, with a spread over codes of 2.5 dB at tt (-13.8 to
+       -16.3 dB) against the 1 dB the review asked for (sign-off f3b9a5f,
+       schematic). On the extracted core the worst is -10.42 dB at ss_hot
+       (CI 49b24e2), and the spread over codes at tt is not recorded.
      - Bench s11 prints the worst S11 of each code at every corner (row s11).
    * - 4
      - The gain falls about 4.4 dB from typical to ff_hot, below the 16 dB
        row.
      - high
      - Typical target 22 dB, Cint over a shunt MIM Csh so the divider is
-       MIM over MIM, T2 tuned with its loads. The gain is 22.58 dB at tt
-       and 18.33 dB at ff_hot, the worst corner (extracted).
+       MIM over MIM, T2 tuned with its loads. The gain is 22.59 dB at tt
+       and 18.33 dB at ff_hot, the worst corner (CI 49b24e2, extracted).
      - Rows conversion_gain and function at every corner; ``make stages``
        gives the gain of each stage at tt, ss_cold and ff_hot.
    * - 5
@@ -74,21 +87,22 @@ listed under "Runs" below.
        mismatch samples can pass 2.5 mA.
      - high
      - The replica branch is 40 um of M1 width under 24 um of M3 width at
-       0.2 mA, and the stack runs at 1.4 mA. The kit's mismatch model gave
-       about 7.5 % for a 20 um replica, more than the plan's estimate, so the
-       replica is larger than planned. The bias units are W = 8 um,
-       L = 1 um (PMOS) and W = 4 um, L = 2 um (NMOS).
+       0.2 mA, and the stack runs at 1.4 mA. The replica is twice the
+       20 um of the first netlist, because a mismatch run of that replica
+       spread more than the plan's estimate. That run is not recorded, so its
+       figure is not given. The bias units are W = 8 um, L = 1 um (PMOS)
+       and W = 4 um, L = 2 um (NMOS).
      - Row supply_current over eight samples. ``make mismatch`` gives
-       2.18 mA mean, 0.086 mA sigma and 2.36 mA largest over 30 samples at
-       tt (extracted).
+       2.181 mA mean, 0.086 mA sigma and 2.360 mA largest over 30 samples
+       at tt (mismatch 0b35628, extracted).
    * - 6
      - With dominant-pole compensation sized for 65 degrees at typical, the
        pole ratio rises at -40 C and the margin drops below 60 degrees at
        the cold corners.
      - high
-     - Miller capacitors (0.98 pF each) from if_p and if_n to the sinks'
-       gate node. The worst margin is at ff_hot, where the low MIM corner
-       shrinks them.
+     - Miller capacitors (MIM, 22 um on a side, 0.98 pF each in the kit's
+       model at tt) from if_p and if_n to the sinks' gate node. The worst
+       margin is at ff_hot, where the low MIM corner shrinks them.
      - Row cmfb_stability at all five corners.
    * - 7
      - With the DC point kept through the loop break, a loop with swapped
@@ -104,11 +118,12 @@ listed under "Runs" below.
      - Four time constants of enable budget are too few for 2 % of the
        current, so two cascaded 0.3 us poles take 2.6 us.
      - medium
-     - The M1 gate bias has a time constant near 0.15 us (40.8 kohm with
-       the gate capacitance), and the quad gate bias corner is 3.7 MHz
-       (20.9 kohm). The enable bench also prints the M1 gate error 1.2 us
-       after the edge. The worst settling is 1.36 us at ss_cold
-       (extracted).
+     - The M1 gate bias has a time constant near 0.15 us (rg1 with the gate
+       capacitance), and the quad gate bias corner is near 3.8 MHz (rlo_p
+       and rlo_n), both hand calculations from the resistances of case 22.
+       The enable bench also prints the M1 gate error 1.2 us after the
+       edge. The worst settling is 1.36 us at ss_cold (CI 49b24e2,
+       extracted).
      - Row enable_settling at every corner.
    * - 9
      - Shorting iref to vss in power-down keeps the chip's 10 uA flowing,
@@ -122,11 +137,11 @@ listed under "Runs" below.
      - At ngspice's default step a 600 ns transient takes about 13 minutes,
        and CI would run for hours.
      - medium
-     - A 5 ps maximum step in every mixing deck. A mixing run takes about
-       40 s on one thread.
+     - A 5 ps maximum step in every mixing deck. A 600 ns mixing run then
+       takes 174 s of one core at tt on the extracted core (step 1f5a18f).
      - .ci/run prints its wall time. ``make step`` gave 22.591 dB at a
-       5 ps and 22.587 dB at a 2.5 ps maximum step at tt (extracted,
-       Characterisation).
+       5 ps and 22.587 dB at a 2.5 ps maximum step at tt (step 1f5a18f,
+       extracted, Characterisation).
    * - 11
      - "Q of 10" for a transformer was undefined, and a per-winding Q of 10
        gives a differential Q of 17.
@@ -139,47 +154,54 @@ listed under "Runs" below.
      - low
      - The fit is made at -45 dBm a tone, where the product lies 56 to
        66 dB under the fundamental over the corners, and it divides out
-       the fundamental's own compression.
+       the fundamental's own compression. The product lies twice as far
+       under the fundamental as the intercept lies above the tone level,
+       which gives the range from the two-tone intercepts (model 06c91d6,
+       extracted).
      - Bench model_iip3 at every corner; tests/test_model.py fits cubics of
        known a3 of both signs.
    * - 13
-     - The gain falls about 4 dB from -40 C to 85 C at each process, NF at
-       ff_hot has 0.6 dB of margin and the transistor IIP3 at ss_cold
-       1.0 dB, before the drawn core takes its share.
+     - The gain falls steeply with temperature at each process. Before the
+       drawn core took its share, NF at ff_hot had 0.6 dB of margin
+       (4.91 dB) and the transistor IIP3 at ss_cold 1.1 dB (-18.9 dBm), in
+       the first cut's sign-off runs on 2a07480 and 49cd987 (schematic).
      - high
      - Per-stage runs show that the current division at the quad sources
-       sets the intercept at every corner (the IM3 rises by 10 dB from the
-       M3, M4 drain current to the quad current at ss_cold), and that at
-       ff_hot the gain is lost in T1 and the M3, M4 gates (2.7 dB against
-       tt), the quad division (1.3 dB) and the IF load (0.8 dB). The quad
-       runs at 250 uA a side (was 200 uA), which moved the worst IIP3
-       from -17.79 to -17.04 dBm and the worst gain from 18.10 to
-       18.60 dB (extracted). A stack current that rises with temperature
-       put the ff_hot supply at 2.49 to 2.62 mA and was not kept. After the
-       replica fix of case 17 the worst figures are 18.33 dB and
-       -17.10 dBm. The aims missed are listed with their attempts in
-       Corners and margins, section Aims.
+       sets the intercept at every corner (the IM3 rises by 10.2 dB from
+       the M3, M4 drain current to the quad current at ss_cold), and that
+       at ff_hot the gain is lost in T1 and the M3, M4 gates (2.8 dB
+       against tt), the quad division (1.3 dB) and the IF load (0.8 dB)
+       (stages 0b35628, schematic). The quad runs at 250 uA a side (was
+       200 uA), which moved the worst IIP3 from -17.79 to -17.04 dBm and
+       the worst gain from 18.10 to 18.60 dB (``signoff sim`` on 4538055
+       and e6c104f, extracted). A stack current that rises with
+       temperature put the ff_hot supply at 2.49 to 2.62 mA and was not
+       kept. Those two variants ran in ``signoff sim`` on working copies of
+       4538055 (schematic) and were never committed. After the replica fix
+       of case 17 the worst figures are 18.33 dB and -17.10 dBm (CI
+       49b24e2, extracted). The aims missed are listed with their attempts
+       in Corners and margins, section Aims.
      - ``make stages``; row iip3_schematic (two_tone bench) and rows
        conversion_gain and nf_lna_gm at every corner.
    * - 14
-     - M5 and M6 have 0.308 V of VSD against 0.338 V of VDSAT at ff_hot.
+     - M5 and M6 had less VSD than VDSAT at ff_hot.
      - high
-     - The vb_lo replica's source resistor is 46 kohm (was 30 kohm), so M5
-       and M6 sit near 0.65 V of VSD and keep at least 0.30 V over
-       VDSAT at every corner with the LO running (schematic). The vb_p
-       reference is a plain diode, since its cascode went into triode at
-       ff_hot.
+     - The vb_lo replica's source resistor is 46 um long (was 30 um),
+       45.7 kohm at tt, so M5 and M6 keep at least 0.303 V over VDSAT at
+       every corner with the LO running (headroom 0b35628, schematic). The
+       vb_p reference is a plain diode, since its cascode went into triode
+       at ff_hot.
      - ``make headroom``.
    * - 15
-     - The seven trim steps span 14.4 % against a 12 % corner spread, so the
-       fast corners use code 7 and the drawn core's loads push it past
-       1.5 %.
+     - The seven trim steps spanned little more than the corner spread, so
+       the fast corners used code 7, and the drawn core's loads would push
+       them past 1.5 %.
      - high
-     - A unit of 5.6 um on a side (a step near 2.3 %) and CT1 re-sized on
-       the extracted core (11.0 um). tt picks code 3, the slow corners
+     - A unit of 5.6 um on a side and CT1 re-sized on the extracted core
+       (11.0 um). The step is near 2.3 %, tt picks code 3, the slow corners
        codes 1 and 2 and the fast corners code 6, so each keeps a spare code
-       at the end that it uses. The worst residual is 1.23 % at tt
-       (extracted).
+       at the end that it uses (bench trim in CI a376d48, extracted). The
+       worst residual is 1.23 % at tt (CI 49b24e2, extracted).
      - trim, cg at every corner; core_tank_resonance in the drawn core's
        own configuration.
    * - 16
@@ -192,21 +214,24 @@ listed under "Runs" below.
      - Bench trim; tests/test_post.py and tests/test_meas.py with a code
        outside the sweep.
    * - 17
-     - The replica stops tracking at ff_hot. Its reference cascode is in
-       triode, and M3 at 1.36 V of VDS has a lower threshold than the
-       diode M3r, so the stack runs about 12 % high.
+     - The replica stopped tracking at ff_hot. Its reference cascode was in
+       triode (-0.37 V over VDSAT, headroom 2cd9f1e, schematic), and M3 at
+       its higher VDS has a lower threshold than the diode M3r, so the
+       stack ran high.
      - medium
      - The irep reference closes through a common-gate loop (xrcg on a new
        node rsum) instead of a diode through its cascode, so the cascode
        keeps at least 0.51 V over VDSAT at every corner and the replica
-       current stays within -1.7 % and +0.7 % of tt (it was 4.9 % high at
-       ff_hot). M1 over the replica is still 7.46 at ff_hot against 6.96 at
-       tt, from the DIBL of M3. Lengthening M3, M4 and M3r would change the
-       drawn core and the Cint, Csh divider, so it is left. The supply
-       current at ff_hot is 2.32 mA with the 8 % of extra stack current
-       (schematic ratios, extracted supply). The stack current that the
+       current stays within -1.7 % and +0.7 % of tt (headroom 0b35628,
+       schematic). It was 4.9 % high at ff_hot (headroom 2cd9f1e). M1
+       over the replica is still 7.46 at ff_hot against 6.96 at tt
+       (headroom 0b35628), from the DIBL of M3. Lengthening M3, M4 and M3r
+       would change the drawn core and the Cint, Csh divider, so it is
+       left. The supply current at ff_hot is 2.32 mA with the 8 % of extra
+       stack current (idd 49b24e2, extracted). The stack current that the
        old reference added at ff_hot had been worth 0.27 dB of gain and
-       0.11 dB of NF there.
+       0.11 dB of NF there (``signoff sim`` on e6c104f against CI 49b24e2,
+       extracted).
      - ``make headroom`` prints the stack and replica currents at every
        corner.
    * - 18
@@ -218,13 +243,14 @@ listed under "Runs" below.
      - lvs in the drawn core's configuration.
    * - 19
      - With the model's fault on a bench that holds three transients, CI
-       would take about 34 minutes.
+       would take about 34 minutes (a hand estimate of the review).
      - medium
      - Two model benches: model_iip3 (one two-tone, .ac runs and the
        Verilator run), where the fault is aimed, and model for the
-       agreement row. model_iip3 takes about 3 minutes a corner at tt.
-       .ci/run took 1577 s on a clean clone of 6f44e61, where both
-       configurations gave SIGNOFF PASS.
+       agreement row. model_iip3 took 3.4 to 3.8 minutes of wall time a
+       corner at tt, ss_cold and ff_hot, one corner at a time (``signoff
+       sim`` on 4eca0fa, extracted). .ci/run took 1577 s on a clean clone of
+       6f44e61, where both configurations gave SIGNOFF PASS.
      - .ci/run prints its wall time.
    * - 20
      - Wire loads are missing on many inner nets, and the kit's MIM model
@@ -236,21 +262,24 @@ listed under "Runs" below.
        Cint on t1_a, Cc on T2, the LO coupling on the LO pins).
      - Every bench of signoff/rxfe.toml on the extracted core.
    * - 21
-     - The trim switches have a Q near 26, not above 40 as written.
+     - The trim switches had a lower Q than the 40 written for them.
      - low
      - The switches are 16, 32 and 64 um wide (4 um fingers), about 12 ohm
-       on for bit 2, a Q near 40 by that estimate, and their off
+       on for bit 2 and a Q near 40 (hand calculations), and their off
        capacitance is counted in the span that the trim bench measures.
      - trim and cg at the fast corners.
    * - 22
-     - Several written reasons disagree with the kit (Csh, rg1, the M1 gate
-       time constant, the LO bias corner).
+     - Several written reasons disagreed with the kit (Csh, rg1, the M1
+       gate time constant, the LO bias corner).
      - low
-     - Corrected in the netlist comments and in case 8 above. Csh is about
-       four times the gate capacitance of M3, rg1 is 40.8 kohm (time
-       constant near 0.15 us), rg3, rg4 and the LO bias resistors are
-       20.9 kohm (3.7 MHz).
-     - Row enable_settling (worst 1.36 us at ss_cold, extracted).
+     - Restated here and in case 8 from the kit. Csh is about four times
+       the gate capacitance of M3 (a hand calculation). At tt and 27 C the
+       kit's res_high_po gives 39.8 kohm for rg1 (0.35 by 40 um) and
+       20.4 kohm for rg3, rg4 and the LO bias resistors (0.35 by 20 um),
+       from an .op of each resistor alone. They put the time constant near
+       0.15 us and the corner near 3.8 MHz (hand calculations).
+     - Row enable_settling (worst 1.36 us at ss_cold, CI 49b24e2,
+       extracted).
    * - 23
      - Extracted devices are renumbered, so benches that probe @m...[id]
        fail once the core's layout is in.
@@ -268,22 +297,25 @@ listed under "Runs" below.
    * - 25
      - The CMFB margin was measured with 1 pF between the IF pins, which the
        common-mode loop does not see. 2 pF from each pin to vss is also an
-       allowed load and lowers the loop's output pole about fourfold.
+       allowed load and lowers the loop's output pole about fourfold (a
+       hand calculation).
      - medium
      - The Miller capacitors are sized for both loads, and the port table
        states both. cmfb_loop runs both load cases and reports the lower
-       margin (the grounded load is the lower at every corner).
+       margin. The grounded load gives the lower margin at every corner,
+       65.6 to 70.3 degrees against 75.9 to 77.9 degrees for 1 pF between
+       the pins (``signoff sim signoff/rxfe.toml cmfb_loop`` at the five
+       corners on 4eca0fa, extracted).
      - Row cmfb_stability, through the cmfb_loop bench.
 
 Review of the vb_r loop
 -----------------------
 
-The common-gate loop of case 17 was read by a reviewer with no part in it,
-on commit 0b35628, with decks of rxfe_bias alone (the
-core's replica devices as its load) and copies of the benches' decks. The
-figures below come from those decks, which are not part of the project;
-``make bias-loop`` is the project's own record of the loop's margin and
-start-up.
+The common-gate loop of case 17 was reviewed on commit 0b35628 by a
+reviewer with no part in it, with decks of rxfe_bias alone (the core's
+replica devices as its load) and copies of the benches' decks. Those decks
+are not part of the project, so their figures are not given here. Each
+case names the project run that covers it, or says that none does.
 
 .. list-table::
    :header-rows: 1
@@ -296,21 +328,20 @@ start-up.
    * - A supply step of 0.1 V in 5 ns, with the loop capacitor xcr from
        vb_r to vss
      - medium
-     - irep peaked 31 to 54 % high (ss_cold the worst) and settled in 74 to
-       97 ns, against 3 to 13 % before the loop. The whole circuit's supply
-       current peaked 17.4 % high at ss_cold.
+     - irep peaked well above its final value, most at ss_cold. No bench of
+       the project applies a supply step, so the peak is not recorded,
+       before the change or after it.
      - xcr returns to vdd (commit 0e54e79), so the irep gates move with
-       their sources. The reviewer's deck with that change gave 1.6 to
-       14.9 % and at most 21 ns.
+       their sources.
    * - Supply to irep at 10 MHz
      - low
-     - -63.0 dB at ss_cold with xcr to vss, -69.6 dB with xcr to vdd. No row
-       covers it.
+     - Not recorded by a project run. No row covers it.
      - The same change.
    * - Margin and start-up records of the loop
      - medium
-     - The loop's own margin and start-up were not recorded with the change.
-     - ``make bias-loop``, at every corner and at the two supply crossings.
+     - The loop's own margin and start-up had no record.
+     - ``make bias-loop``, at every corner and at the two supply crossings
+       (Corners and margins, section vb_r loop).
    * - Where to break the loop
      - low
      - Breaking only the gate of xrref leaves a local path through the irep
@@ -318,44 +349,81 @@ start-up.
      - The bench breaks vb_r ahead of all eleven gates.
    * - Recovery from vb_r near vss
      - low
-     - Only xrload's 1.1 uA pulls vb_r up, so from vb_r at 0 irep takes
-       0.30 to 0.88 us to settle. Neither enable nor a supply ramp reaches
-       that state.
+     - Only xrload's 1.1 uA pulls vb_r up, so irep recovers slowly from
+       vb_r at 0. No project run records the time. Neither enable nor a
+       supply ramp reaches that state.
      - None.
    * - Enable settling, ss_cold
      - low
-     - 1.338 us, against 1.27 us before the loop and the 1.5 us aim.
+     - 1.36 us (CI 49b24e2, extracted), against the 1.5 us aim.
      - None.
-   * - Power-down leakage, ff_hot, LO stopped
+   * - Power-down leakage, ff_hot
      - none
-     - 0.374 uA, 5 nA more than before.
+     - 0.35 uA with the LO running (CI 49b24e2, extracted). The project
+       does not run the LO stopped.
      - None.
-   * - Headroom of the new devices, five corners and both supply crossings
+   * - Headroom of the new devices
      - none
-     - At least 0.198 V over VDSAT (xnr3 at ff, 85 C, 1.62 V).
+     - More than 0.1 V over VDSAT at the five corners, xrcg the least at
+       0.209 V at ss_cold (headroom 0b35628, schematic). The headroom
+       bench did not run at the supply crossings.
      - None.
    * - Supply current, extracted core
      - none
-     - 2.323 mA at ff_hot, 2.139 to 2.360 mA over eight samples at tt.
+     - 2.32 mA at ff_hot (idd 49b24e2), 2.14 to 2.36 mA over eight samples
+       at tt (CI a376d48).
      - None.
 
-The loop had at least 70.6 degrees of phase margin and 21.1 dB of gain
-margin, with its unity-gain frequency from 12 to 23 MHz, at the five
-corners and both crossings. A supply ramp from 0 in 10 us and the pd edge
-started it at every corner, and forced bad states (vb_r at vdd, or at
-vss) recovered.
+``make bias-loop`` gave at least 70.5 degrees of phase margin and 21.1 dB
+of gain margin, with the unity-gain frequency from 12.1 to 23.2 MHz, at
+the five corners and both supply crossings, and the loop started from a
+supply ramp from 0 in 10 us and from the pd edge at each of them
+(bias-loop 0e54e79, schematic). Forced bad states (vb_r at vdd or at vss)
+are not simulated by any project run.
 
 Runs
 ----
 
-- The rows are judged by ``signoff run`` on signoff/rxfe.toml (every
-  bench on the extracted core) and signoff/rxfe_core.toml (DRC, LVS,
-  extraction and the core's tank) in CI. The figures named extracted are
-  from that run on a clean clone of commit 49b24e2 unless a row names
-  another run.
-- ``make stages`` and ``make headroom`` (schematic) and ``make mismatch``
-  and ``make crossings`` (extracted) ran on commit 0b35628, ``make
-  quad-compare`` on commit 2cd9f1e and ``make bias-loop`` on the circuits
-  of 0e54e79. Their tables are in Corners and margins.
-- ``make review`` runs quad_lo at every corner on the schematic and cg and
-  cg_small at tt and ss_cold.
+The rows are judged by ``signoff run`` on signoff/rxfe.toml (every bench on
+the extracted core) and signoff/rxfe_core.toml (DRC, LVS, extraction and
+the core's tank) in CI. The labels above name these runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Label
+     - Run
+   * - CI 49b24e2
+     - ``signoff run signoff/rxfe.toml`` in .ci/run on a clean clone of
+       49b24e2, extracted core (the README of 2301514 and Corners and
+       margins)
+   * - CI a376d48
+     - the same on a clean clone of a376d48, with the model rows
+       (README and datasheet)
+   * - idd 49b24e2
+     - ``signoff sim signoff/rxfe.toml idd --samples 0`` at the five
+       corners on 49b24e2, extracted core
+   * - sign-off f3b9a5f
+     - ``signoff run signoff/rxfe.toml`` on f3b9a5f, the first cut on its
+       schematic
+   * - review f3b9a5f
+     - ``make review`` on f3b9a5f, schematic
+   * - stages, headroom, mismatch 0b35628
+     - ``make stages`` and ``make headroom`` (schematic) and ``make
+       mismatch`` (extracted) on 0b35628 (Corners and margins)
+   * - headroom 2cd9f1e
+     - ``make headroom`` on 2cd9f1e, schematic, before the vb_r loop
+   * - quad-compare 2cd9f1e
+     - ``make quad-compare`` on 2cd9f1e
+   * - bias-loop 0e54e79
+     - ``make bias-loop`` on the circuits of 0e54e79, schematic
+   * - step 1f5a18f
+     - ``make step`` on 1f5a18f, extracted core (Characterisation sweeps)
+   * - model 06c91d6
+     - ``signoff sim signoff/rxfe.toml model model_iip3`` at the five
+       corners on 06c91d6, extracted core (Behavioural model)
+
+``make review`` runs quad_lo at every corner on the schematic and cg and
+cg_small at tt and ss_cold. ``make crossings`` ran on 0b35628 and is
+recorded in Corners and margins.

@@ -76,8 +76,12 @@ tone and the product. A delay, a gain of either sign and the mixer shift the
 product by exactly twice the lower tone's phase less the upper one's, and
 the tanks, which are nearly linear in phase over 20 MHz, nearly so. The
 product's phase against that combination therefore gives the sign of a3/a1
-where it lies within 60 degrees of 0 or 180. In the runs below it lay 8, 15
-and 6 degrees from 180 at tt, ss_cold and ff_hot. A product nearer
+where it lies within 60 degrees of 0 or 180. The runs on 06c91d6 below did
+not print the angle. ``signoff sim signoff/rxfe.toml model_iip3 --corner
+tt,ss_cold,ff_hot`` on 4eca0fa, whose circuits are those of 06c91d6, gave
+-171.8, -165.4 and -174.3 degrees (8, 15 and 6 degrees from 180) at tt,
+ss_cold and ff_hot on the extracted core, with the intercepts of the table
+below to 0.01 dB. A product nearer
 quadrature fits no memoryless cubic, and a3 is then taken compressive, as
 an RF model sets a third-order term by default. The bench prints the angle
 as product_angle_deg. With ``r`` the signed product over the lower tone, ``(a3/a1) A^2 = r / (3/4 - 9/4 r)``, which
@@ -209,10 +213,12 @@ capacitance at the quad sources.
 With the planted fault the model's intercept falls to -22.72 dBm at ss_cold
 on the extracted core and to -22.71 dBm at tt on the schematic core
 (``signoff sim`` of model_iip3 on a patched copy of 06c91d6). At ss_hot the
-starved bias also takes the stack's transconductance from 37 to 20 mS, and
-the intercept stays at -15.49 dBm with the product at 112 degrees from
-2 f1 - f2 (the fit with the compressive fallback, extracted), so the fault
-is caught at the other four corners. The quad averages 12.9 uA a device at tt (bench quad_lo, schematic), a tenth of
+starved bias also takes the stack's transconductance down to 20.1 mS, about
+half the a1 of the table above, and the intercept stays at -15.49 dBm with
+the product at 112 degrees from 2 f1 - f2, so the fault is caught at the
+other four corners. That ss_hot run is ``signoff sim signoff/rxfe.toml
+model_iip3 --corner ss_hot`` on a patched copy of 4eca0fa (extracted),
+because the fit with the compressive fallback came after 06c91d6. The quad averages 12.9 uA a device at tt (bench quad_lo, schematic), a tenth of
 half the design's 250 uA a side.
 
 Limits

@@ -12,7 +12,6 @@ import meas
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "loopgain.py"
-CASES = ROOT / "tests" / "cases" / "loopgain"
 
 FREQUENCY = np.logspace(0, 10, 401)  # the deck's sweep, 40 points a decade
 
@@ -60,11 +59,9 @@ def write_sense(path, error):
         out.write(" %.10e %.10e \n" % (0.9 + error, error))
 
 
-def make_case(name, loop_diff, loop_cm, sense_error=1e-3):
-    folder = CASES / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.iterdir():
-        old.unlink()
+def make_case(root, name, loop_diff, loop_cm, sense_error=1e-3):
+    folder = root / name
+    folder.mkdir(parents=True)
     write_loop(folder / "loop_diff.txt", loop_diff)
     write_loop(folder / "loop_cm.txt", loop_cm)
     write_sense(folder / "sense_dc.txt", sense_error)
@@ -100,8 +97,8 @@ def test_two_pole_margin(margin):
     assert measured_crossover == pytest.approx(expected_crossover, rel=0.01)
 
 
-def test_script_prints_margin_once():
-    folder = make_case("margin_60", good_loop(60.0), good_loop(60.0))
+def test_script_prints_margin_once(tmp_path):
+    folder = make_case(tmp_path, "margin_60", good_loop(60.0), good_loop(60.0))
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert [line for line in result.stdout.splitlines() if line.startswith("pm_deg ")] == \
@@ -123,12 +120,12 @@ def test_gain_at_one_kilohertz():
 # LOWER OF TWO MARGINS
 
 @pytest.mark.parametrize("order", ["diff_lower", "cm_lower"])
-def test_lower_margin_picked(order):
+def test_lower_margin_picked(order, tmp_path):
     low, high = good_loop(50.0), good_loop(70.0)
     if order == "diff_lower":
-        folder = make_case(order, low, high)
+        folder = make_case(tmp_path, order, low, high)
     else:
-        folder = make_case(order, high, low)
+        folder = make_case(tmp_path, order, high, low)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == pytest.approx(50.0, abs=0.3)
@@ -192,10 +189,10 @@ def test_phase_short_of_minus_180_fails():
 
 # GATES THAT FORCE ZERO
 
-def test_inverted_sign_gives_zero():
+def test_inverted_sign_gives_zero(tmp_path):
     gain, dominant, second, _ = two_pole_for_margin(60.0)
     inverted = two_pole(gain, dominant, second, sign=-1.0)
-    folder = make_case("inverted_cm", good_loop(60.0), inverted)
+    folder = make_case(tmp_path, "inverted_cm", good_loop(60.0), inverted)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == 0
@@ -206,17 +203,17 @@ def test_inverted_sign_gives_zero():
     assert figures["pm_cm_deg"] == 0
     assert figures["pm_diff_deg"] == 0
 
-    folder = make_case("inverted_both", inverted, inverted)
+    folder = make_case(tmp_path, "inverted_both", inverted, inverted)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == 0
 
 
 @pytest.mark.parametrize("gain_db, passes", [(15.0, False), (25.0, True)])
-def test_gain_at_one_kilohertz_gate(gain_db, passes):
+def test_gain_at_one_kilohertz_gate(gain_db, passes, tmp_path):
     # a flat loop up to 10 kHz, then one pole to the unity crossing
     loop = two_pole(10 ** (gain_db / 20), 10e3, 1e9)
-    folder = make_case("gain_%d_db" % gain_db, loop, loop)
+    folder = make_case(tmp_path, "gain_%d_db" % gain_db, loop, loop)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["gain_1k_db"] == pytest.approx(gain_db, abs=0.1)
@@ -227,8 +224,9 @@ def test_gain_at_one_kilohertz_gate(gain_db, passes):
 
 
 @pytest.mark.parametrize("error_mv, passes", [(25.0, False), (-25.0, False), (15.0, True), (-15.0, True)])
-def test_sense_error_gate(error_mv, passes):
-    folder = make_case("sense_%+d_mv" % error_mv, good_loop(65.0), good_loop(65.0), error_mv * 1e-3)
+def test_sense_error_gate(error_mv, passes, tmp_path):
+    folder = make_case(tmp_path, "sense_%+d_mv" % error_mv, good_loop(65.0), good_loop(65.0),
+                       error_mv * 1e-3)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["sense_error_mv"] == pytest.approx(error_mv, abs=1e-6)
@@ -248,8 +246,9 @@ def failing(folder):
 
 
 @pytest.mark.parametrize("missing", ["loop_diff.txt", "loop_cm.txt", "sense_dc.txt"])
-def test_missing_file_fails(missing):
-    folder = make_case("missing_" + missing.split(".")[0], good_loop(60.0), good_loop(60.0))
+def test_missing_file_fails(missing, tmp_path):
+    folder = make_case(tmp_path, "missing_" + missing.split(".")[0], good_loop(60.0),
+                       good_loop(60.0))
     (folder / missing).unlink()
     result = failing(folder)
     assert missing in result.stderr
@@ -261,49 +260,51 @@ def test_missing_file_fails(missing):
     " 1.0 2.0 \n 2.0 3.0 4.0 \n",
     " 1.0 nan 0.0 \n" * 20,
 ])
-def test_garbled_loop_fails(content):
-    folder = make_case("garbled_loop_%d" % len(content), good_loop(60.0), good_loop(60.0))
+def test_garbled_loop_fails(content, tmp_path):
+    folder = make_case(tmp_path, "garbled_loop_%d" % len(content), good_loop(60.0), good_loop(60.0))
     (folder / "loop_cm.txt").write_text(content)
     failing(folder)
 
 
-def test_truncated_loop_fails():
-    folder = make_case("truncated_loop", good_loop(60.0), good_loop(60.0))
+def test_truncated_loop_fails(tmp_path):
+    folder = make_case(tmp_path, "truncated_loop", good_loop(60.0), good_loop(60.0))
     lines = (folder / "loop_diff.txt").read_text().splitlines()
     (folder / "loop_diff.txt").write_text("\n".join(lines[:5]) + "\n")
     failing(folder)
 
 
-def test_falling_frequency_fails():
-    folder = make_case("falling_frequency", good_loop(60.0), good_loop(60.0))
+def test_falling_frequency_fails(tmp_path):
+    folder = make_case(tmp_path, "falling_frequency", good_loop(60.0), good_loop(60.0))
     lines = (folder / "loop_diff.txt").read_text().splitlines()
     (folder / "loop_diff.txt").write_text("\n".join(reversed(lines)) + "\n")
     failing(folder)
 
 
 @pytest.mark.parametrize("content", ["", "garbage\n", " 0.9 0.001 \n 0.9 0.002 \n", " 0.001 \n"])
-def test_garbled_sense_fails(content):
-    folder = make_case("garbled_sense_%d" % len(content), good_loop(60.0), good_loop(60.0))
+def test_garbled_sense_fails(content, tmp_path):
+    folder = make_case(tmp_path, "garbled_sense_%d" % len(content), good_loop(60.0),
+                       good_loop(60.0))
     (folder / "sense_dc.txt").write_text(content)
     failing(folder)
 
 
-def test_no_unity_crossing_fails():
+def test_no_unity_crossing_fails(tmp_path):
     always_above = np.full(len(FREQUENCY), 1e3, dtype=complex)
-    folder = make_case("no_crossing_flat", always_above, good_loop(60.0))
+    folder = make_case(tmp_path, "no_crossing_flat", always_above, good_loop(60.0))
     failing(folder)
     # an integrator that reaches unity only above the 10 GHz end of the sweep
     beyond_sweep = 50e9 / (1j * FREQUENCY)
-    folder = make_case("no_crossing_in_sweep", good_loop(60.0), beyond_sweep)
+    folder = make_case(tmp_path, "no_crossing_in_sweep", good_loop(60.0), beyond_sweep)
     failing(folder)
 
 
 @pytest.mark.parametrize("sense_error", [0.7, 1e-3])
-def test_latched_loop_gives_zero(sense_error):
+def test_latched_loop_gives_zero(sense_error, tmp_path):
     # Positive feedback can settle at a rail, where the loop gain is far
     # below unity: the gates, not the missing crossing, decide the figure.
     latched = two_pole(1e-7, 10e3, 100e6)
-    folder = make_case("latched_%d_mv" % (sense_error * 1e3), latched, latched, sense_error)
+    folder = make_case(tmp_path, "latched_%d_mv" % (sense_error * 1e3), latched, latched,
+                       sense_error)
     result, figures = run_script(folder)
     assert result.returncode == 0, result.stderr
     assert figures["pm_deg"] == 0
@@ -312,11 +313,11 @@ def test_latched_loop_gives_zero(sense_error):
     assert figures["gain_1k_db"] < -100
 
 
-def test_sweep_missing_one_kilohertz_fails():
+def test_sweep_missing_one_kilohertz_fails(tmp_path):
     gain, dominant, second, _ = two_pole_for_margin(60.0)
     loop = two_pole(gain, dominant, second)
     keep = FREQUENCY >= 2e3
-    folder = make_case("sweep_from_2k", good_loop(60.0), good_loop(60.0))
+    folder = make_case(tmp_path, "sweep_from_2k", good_loop(60.0), good_loop(60.0))
     with open(folder / "loop_cm.txt", "w") as out:
         for frequency, value in zip(FREQUENCY[keep], loop[keep]):
             out.write(" %.10e %.10e %.10e \n" % (frequency, value.real, value.imag))
@@ -329,3 +330,13 @@ def test_unset_run_folder_fails():
                             env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "pm_deg" not in result.stdout
+
+
+# LIBRARY BELOW THE SCRIPTS
+
+@pytest.mark.parametrize("script, other", [("loopgain", "post"), ("post", "loopgain")])
+def test_scripts_import_only_the_library(script, other):
+    code = "import sys, %s; sys.exit(%r in sys.modules)" % (script, other)
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                            cwd=ROOT / "benches")
+    assert result.returncode == 0, result.stderr or "%s imports %s" % (script, other)

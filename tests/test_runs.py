@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,15 +31,42 @@ def mismatch_folder(folder, values=(2.1, 2.4, 2.2), samples=(1, 2, 10)):
 def crossing_folders(folder):
     first, second = folder / "ff_hot_1v62", folder / "tt_temp"
     write_log(first, "trim", "ff_hot_vdd_1.62", "post.log",
-              "res_code7_ghz = 2.31\ntrim_code = 7\nres_error_pct = 0.9\n")
+              "res_code7_ghz = 2.31\ncodes_outside_sweep = 0\ntrim_code = 7\nres_error_pct = 0.9\n")
     write_log(first, "cg", "ff_hot_vdd_1.62", "command.log",
               "trim_code = 7\ntrim_error_pct = 0.9\ncg_db = 19.2\n")
     write_log(second, "trim", "tt_temp_-40.0", "post.log",
-              "res_code7_ghz = 2.27\ntrim_code = 4\nres_error_pct = 1.1\n")
-    write_log(second, "trim", "tt_temp_85.0", "post.log", "trim_code = 4\nres_error_pct = 1.3\n")
-    write_log(second, "cg", "tt_temp_-40.0", "command.log", "trim_code = 4\ncg_db = 24.6\n")
-    write_log(second, "cg", "tt_temp_85.0", "command.log", "trim_code = 4\ncg_db = 20.8\n")
+              "res_code7_ghz = 2.27\ncodes_outside_sweep = 0\ntrim_code = 4\nres_error_pct = 1.1\n")
+    write_log(second, "trim", "tt_temp_85.0", "post.log",
+              "res_code7_ghz = 2.25\ncodes_outside_sweep = 0\ntrim_code = 4\nres_error_pct = 1.3\n")
+    write_log(second, "cg", "tt_temp_-40.0", "command.log",
+              "trim_code = 4\ntrim_error_pct = 1.1\ncg_db = 24.6\n")
+    write_log(second, "cg", "tt_temp_85.0", "command.log",
+              "trim_code = 4\ntrim_error_pct = 1.3\ncg_db = 20.8\n")
     return [first, second]
+
+
+def trim_log(outside, trim_code=3):
+    """A trim log with every code inside the sweep but those given."""
+    lines = [f"res_code{code}_ghz = {2.6 - 0.05 * code:.2f}"
+             for code in range(8) if code not in outside]
+    lines += [f"codes_outside_sweep = {len(outside)}", f"trim_code = {trim_code}",
+              "res_error_pct = 1.2"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_log(margin):
+    text = f"pm_deg = {margin}\npm_diff_deg = {margin}\npm_cm_deg = {margin}\ngain_1k_db = 40\n"
+    if margin:
+        text += "crossover_diff_mhz = 5.1\ncrossover_cm_mhz = 2.2\n"
+    return text
+
+
+def table_rows(result):
+    """Header and cells of a table, split where two spaces or more part the columns."""
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.split("\n\n")[0].splitlines()
+    cells = [re.split(r"\s{2,}", line.strip()) for line in lines]
+    return cells[0], {row[0]: row[1:] for row in cells[1:]}
 
 
 # READING
@@ -154,15 +182,140 @@ def test_samples_need_sample_runs(tmp_path):
 # TABLE
 
 def test_crossing_table(tmp_path):
-    result = run_script("table", *crossing_folders(tmp_path))
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[0].split() == ["figure", "ff_hot_vdd_1.62", "tt_temp_-40.0", "tt_temp_85.0"]
-    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    header, rows = table_rows(run_script("table", *crossing_folders(tmp_path)))
+    assert header == ["figure", "ff_hot_vdd_1.62", "tt_temp_-40.0", "tt_temp_85.0"]
     assert rows["cg.cg_db"] == ["19.2", "24.6", "20.8"]
-    assert rows["trim.res_code7_ghz"] == ["2.31", "2.27", "-"]
-    assert rows["cg.trim_error_pct"] == ["0.9", "-", "-"]
+    assert rows["trim.res_code7_ghz"] == ["2.31", "2.27", "2.25"]
+    assert rows["cg.trim_error_pct"] == ["0.9", "1.1", "1.3"]
     assert list(rows) == sorted(rows)
+
+
+def test_table_fails_on_a_missing_figure(tmp_path):
+    folders = crossing_folders(tmp_path)
+    write_log(folders[1], "cg", "tt_temp_85.0", "command.log", "trim_code = 4\ncg_db = 20.8\n")
+    result = run_script("table", *folders)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "cg at tt_temp_85.0 printed no trim_error_pct" in result.stderr
+
+
+def test_table_fails_on_a_bench_missing_at_a_point(tmp_path):
+    folders = crossing_folders(tmp_path)
+    write_log(folders[1], "pd", "tt_temp_-40.0", "post.log", "ipd_ua = 0.01\n")
+    write_log(folders[1], "pd", "tt_temp_85.0", "post.log", "ipd_ua = 0.03\n")
+    result = run_script("table", *folders)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "pd has no run at ff_hot_vdd_1.62" in result.stderr
+
+
+def test_table_fails_on_a_run_in_two_folders(tmp_path):
+    folders = crossing_folders(tmp_path)
+    write_log(tmp_path / "again", "cg", "tt_temp_85.0", "command.log",
+              "trim_code = 4\ntrim_error_pct = 1.3\ncg_db = 20.9\n")
+    result = run_script("table", *folders, tmp_path / "again")
+    assert result.returncode == 1
+    assert "cg at tt_temp_85.0 is in two folders" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [((), (0,)), ((0,), ())])
+def test_code_outside_the_sweep_is_not_run(tmp_path, first, second):
+    write_log(tmp_path, "trim", "ff_hot", "post.log", trim_log(first, 6))
+    write_log(tmp_path, "trim", "ff_cold", "post.log", trim_log(second, 6))
+    result = run_script("table", tmp_path)
+    header, rows = table_rows(result)
+    assert header == ["figure", "ff_cold", "ff_hot"]
+    outside = "ff_cold" if second else "ff_hot"
+    expected = ["not run", "2.6"] if second else ["2.6", "not run"]
+    assert rows["trim.res_code0_ghz"] == expected
+    assert rows["trim.res_code1_ghz"] == ["2.55", "2.55"]
+    assert rows["trim.codes_outside_sweep"] == (["1", "0"] if second else ["0", "1"])
+    assert result.stdout.splitlines()[-2:] == [
+        "Not run:", f"  trim.res_code0_ghz at {outside}: code 0 has no resonance inside the sweep"]
+    assert " - " not in result.stdout
+
+
+def test_code_left_out_without_a_reason_fails(tmp_path):
+    write_log(tmp_path, "trim", "ff_hot", "post.log", trim_log(()))
+    write_log(tmp_path, "trim", "ff_cold", "post.log",
+              trim_log(()).replace("res_code0_ghz = 2.60\n", ""))
+    result = run_script("table", tmp_path)
+    assert result.returncode == 1
+    assert "trim at ff_cold printed no res_code0_ghz" in result.stderr
+
+
+@pytest.mark.parametrize("failed", ["tt", "ss_cold"])
+def test_crossover_of_a_failed_loop_is_not_run(tmp_path, failed):
+    for where in ("tt", "ss_cold"):
+        write_log(tmp_path, "cmfb_loop", where, "run.log", loop_log(0 if where == failed else 66.1))
+    result = run_script("table", tmp_path)
+    header, rows = table_rows(result)
+    column = header.index(failed) - 1
+    assert rows["cmfb_loop.pm_deg"][column] == "0"
+    assert rows["cmfb_loop.pm_deg"][1 - column] == "66.1"
+    assert rows["cmfb_loop.crossover_cm_mhz"][column] == "not run"
+    assert rows["cmfb_loop.crossover_cm_mhz"][1 - column] == "2.2"
+    assert f"cmfb_loop.crossover_diff_mhz at {failed}: the loop failed a gate" in result.stdout
+
+
+def test_crossover_missing_from_a_passing_loop_fails(tmp_path):
+    write_log(tmp_path, "cmfb_loop", "tt", "run.log", loop_log(66.1))
+    write_log(tmp_path, "cmfb_loop", "ss_cold", "run.log",
+              loop_log(70.2).replace("crossover_cm_mhz = 2.2\n", ""))
+    result = run_script("table", tmp_path)
+    assert result.returncode == 1
+    assert "cmfb_loop at ss_cold printed no crossover_cm_mhz" in result.stderr
+
+
+BIAS_LOOP = "pm_deg = {}\ngm_db = 21.7\nunity_mhz = 19\nirep_ua = 200.8\n"
+
+
+def test_bias_loop_table(tmp_path):
+    corners, crossing = tmp_path / "corners", tmp_path / "ff_hot_1v62"
+    write_log(corners, "bias_loop", "tt", "run.log", BIAS_LOOP.format(70.9))
+    write_log(corners, "bias_loop", "ff_hot", "run.log", BIAS_LOOP.format(70.7))
+    write_log(crossing, "bias_loop", "ff_hot_vdd_1.62", "run.log", BIAS_LOOP.format(70.5))
+    header, rows = table_rows(run_script("table", corners, crossing))
+    assert header == ["figure", "ff_hot", "tt", "ff_hot_vdd_1.62"]
+    assert rows["bias_loop.pm_deg"] == ["70.7", "70.9", "70.5"]
+
+
+def test_bias_loop_table_fails_on_a_missing_figure(tmp_path):
+    corners, crossing = tmp_path / "corners", tmp_path / "ff_hot_1v62"
+    write_log(corners, "bias_loop", "tt", "run.log", BIAS_LOOP.format(70.9))
+    write_log(crossing, "bias_loop", "ff_hot_vdd_1.62", "run.log",
+              BIAS_LOOP.format(70.5).replace("gm_db = 21.7\n", ""))
+    result = run_script("table", corners, crossing)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "bias_loop at ff_hot_vdd_1.62 printed no gm_db" in result.stderr
+
+
+def two_tone_folders(folder, quad_at_ss_cold=True):
+    sweep, quad = folder / "two_tone", folder / "two_tone_quad"
+    for where, iip3 in (("tt", -15.10), ("ss_cold", -17.10)):
+        write_log(sweep, "two_tone_sweep", where, "command.log",
+                  f"trim_code = 3\nim3_slope = 2.94\niip3_m45_dbm = {iip3}\n")
+        text = f"trim_code = 6\nim3_slope = 2.97\niip3_m45_dbm = {iip3 - 1}\n"
+        if where == "tt" or quad_at_ss_cold:
+            text += "quad_min_m45_ua = 0.85\n"
+        write_log(quad, "two_tone_quad", where, "command.log", text)
+    return [sweep, quad]
+
+
+def test_two_tone_table(tmp_path):
+    header, rows = table_rows(run_script("table", *two_tone_folders(tmp_path)))
+    assert header == ["figure", "ss_cold", "tt"]
+    assert rows["two_tone_sweep.iip3_m45_dbm"] == ["-17.1", "-15.1"]
+    assert rows["two_tone_quad.iip3_m45_dbm"] == ["-18.1", "-16.1"]
+    assert rows["two_tone_quad.quad_min_m45_ua"] == ["0.85", "0.85"]
+
+
+def test_two_tone_table_fails_on_a_missing_quad_figure(tmp_path):
+    result = run_script("table", *two_tone_folders(tmp_path, quad_at_ss_cold=False))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "two_tone_quad at ss_cold printed no quad_min_m45_ua" in result.stderr
 
 
 def test_table_keeps_wide_values_apart(tmp_path):

@@ -19,7 +19,9 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit a376d48, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Every row passed in that run. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
+Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit a376d48, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
+
+In that run every row that gates met its limit and the NF stretch goal was missed, as the table shows, but the planted model fault was not caught: under the starved-quad fault the a3 fit of model_iip3 stopped with an error at ss_hot (doc/failures.rst, section Model). The verdict line of that run is not recorded. The fit was repaired in 6f44e61, whose clean-clone CI run gave `SIGNOFF PASS` on both configurations (doc/design_review.rst, case 19), and the tables keep the figures of a376d48.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -44,7 +46,7 @@ Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of co
 
 The signoff tool labels the rows "on the schematic" because the bias block, the IF load and the coils are not drawn; its netlist of rxfe_core is the one extracted by Magic.
 
-The trim search picks code 3 at tt, codes 1 and 2 at the slow corners and code 6 at the fast corners, so every corner keeps a spare code at the end that it uses. The reference design that the technique comes from (the journal paper on a 2.4 GHz fully integrated low-power current-reused receiver front-end, Section 3 and Table 1) measured 28.5 dB of conversion gain and 6.6 dB of noise figure at 1.74 mW.
+The trim search picks code 3 at tt, codes 1 and 2 at the slow corners and code 6 at the fast corners, so every corner keeps a spare code at the end that it uses. The reference design that the technique comes from, described in the journal paper "A 2.4 GHz fully integrated low-power current-reused receiver front-end in 0.18 um CMOS", measured 28.5 dB of conversion gain and 6.6 dB of noise figure at a 250 kHz IF while dissipating 1.74 mW from 1.2 V (its Section 3 and Table 1).
 
 The margins over corners, the repairs toward the design aims and the runs outside CI are in doc/corners.rst.
 
@@ -54,7 +56,7 @@ The margins over corners, the repairs toward the design aims and the runs outsid
 
 layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
 
-Figures from `signoff run signoff/rxfe_core.toml` in `.ci/run` on a clean clone of commit 4336971, whose core is the one drawn now:
+Figures from `signoff run signoff/rxfe_core.toml` in `.ci/run` on a clean clone of commit 4336971, whose core is the one drawn now. The verdict line of that run is not recorded.
 
 | Check | Figure | Status |
 |---|---|---|
