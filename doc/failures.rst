@@ -75,7 +75,7 @@ Quad current sources in triode at ff_hot
    M5 and M6 had 0.308 V of VSD against 0.338 V of VDSAT at ff_hot, so the
    quad current followed the source voltage and M5, M6 shunted RF current
    at the quad sources. The vb_lo replica's source resistor set the quad
-   sources 0.3 V below vdd. It is 46 kohm now (was 30 kohm), which gives
+   sources 0.3 V below vdd. It is 45.7 kohm at tt now (was 30 kohm), which gives
    M5 and M6 about 0.44 V of VSD and at least 0.12 V over VDSAT at every
    corner.
 
@@ -169,10 +169,11 @@ Replica reference cascode in triode at the high supply
    closes the loop to vb_r.
 
 Supply step through the loop capacitor
-   The vb_r loop's 0.5 pF first went from vb_r to vss, so a 0.1 V supply
-   step in 5 ns appeared across the gates of the irep units and irep
-   peaked 54 % high at ss_cold. The capacitor returns to vdd now, which
-   keeps the peak under 15 %.
+   The vb_r loop's 0.5 pF first went from vb_r to vss, so a fast supply
+   step appeared across the gates of the irep units and moved irep. The
+   capacitor returns to vdd now, so the gates move with their sources. No
+   bench in the project applies a supply step, so the size of the peak
+   before and after is not recorded.
 
 Integration noise in a settling figure
    With trapezoidal integration the irep current alternated by 1 % from

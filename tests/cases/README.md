@@ -6,8 +6,5 @@ Every file here is written by the project itself.
 |---|---|---|
 | coil_q.sp | by hand | tests/test_coils.py |
 | wrdata_ac_rc.txt, wrdata_tran_rc.txt | `ngspice -b wrdata_rc.sp`, run in this folder | tests/test_meas.py (reader cases) |
-| loopgain/ | tests/test_loopgain.py, anew on every run | tests/test_loopgain.py |
 | headroom_cells.spice | by hand, in the layout of the cells netlist that signoff writes | tests/test_headroom.py |
 | plots/ | by hand, made-up values in the layout of the files under build/sweeps | tests/test_plots.py |
-
-The loopgain folders are generated files: each holds the loop-gain and sense files of one analytic case, in the layout that benches/cmfb_loop.sp writes.
