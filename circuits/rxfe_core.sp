@@ -7,8 +7,8 @@
 * Cin, 3.3 pF DC block (20 ohm at 2.44 GHz) in two plates, bottom plates on lna_in
 xcin1 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcin2 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3                $ C', sets input Q near 1.4 with LG of 8 nH
-xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5               $ Cn, equal to Cgd of M1 at the operating point
+xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7                $ C', sets input Q near 1.4 with LG of 8 nH
+xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8               $ Cn, equal to Cgd of M1 at the operating point
 xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 39.8 kohm, gate bias noise well below 50 ohm source
 
 * M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V.
@@ -21,8 +21,8 @@ xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=70
 xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0        $ fixed part, plates over 10 um keep the edge term small
 xcint_a g3 t1_a sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
 xcint_b g4 t1_b sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14              $ Csh, about four times the gate capacitance of M3
-xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5              $ Csh, about four times the gate capacitance of M3
+xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 * TRIM ARRAY
 * Each bit is a capacitor pair across the tank with an NMOS switch between

@@ -233,8 +233,8 @@ set xe2 217.0
 # LNA INPUT
 cap xcin1 18 18 28.3 1
 cap xcin2 18 50 28.3 1
-cap xcgs 47 20 8.3
-cap xcn 47 7 5.5
+cap xcgs 47 20 7.7
+cap xcn 47 7 5.8
 res xrg1 44 61 40
 mos xm1 nfet_01v8_lvt 72 30 4 0.15 70 2
 mos xm1r nfet_01v8_lvt 72 42 4 0.15 12
@@ -246,8 +246,9 @@ pin lna_in m3 3 0 8 4
 
 # M1
 # Seventy fingers of 4 um, contacted at both ends: the heads are merged into
-# poly, li and m1 bars with an m2 and m3 strap over each, so the gate sees
-# about 2 ohm. Sources and drains leave on m2, m3 and m4 bars inside the body.
+# poly, li and m1 bars with an m2 strap over each, so the gate sees about
+# 3 ohm. The straps stay off m3 and the t1_a strap stays over the drain bar,
+# because both added gate-drain capacitance that Cn then had to follow. Sources and drains leave on m2, m3 and m4 bars inside the body.
 set s {}; set d {}
 for {set k 0} {$k <= 70} {incr k} { if {$k % 2} { lappend d $k } else { lappend s $k } }
 sdbus xm1 $s 28.3 29.8
@@ -272,19 +273,16 @@ foreach sg {-1 1} {
     set e [expr {30 + $sg * 2.0}]
     rect poly $hx1 [expr {$e + $sg * 0.11}] $hx2 [expr {$e + $sg * 0.44}]
     rect li $hx1 [expr {$e + $sg * 0.19}] $hx2 [expr {$e + $sg * 0.36}]
-    rect m1 $hx1 [expr {$e + $sg * 0.16}] $hx2 [expr {$e + $sg * 0.48}]
-    rect via1 $hx1 [expr {$e + $sg * 0.19}] $hx2 [expr {$e + $sg * 0.45}]
-    rect m2 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.16}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.1}]
-    rect via2 $hx1 [expr {$e + $sg * 0.3}] $hx2 [expr {$e + $sg * 0.96}]
-    rect m3 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.2}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.1}]
+    rect m1 $hx1 [expr {$e + $sg * 0.16}] $hx2 [expr {$e + $sg * 0.75}]
+    rect via1 $hx1 [expr {$e + $sg * 0.46}] $hx2 [expr {$e + $sg * 0.72}]
+    rect m2 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.4}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.2}]
 }
 foreach x [list $xgl $xgr] {
     rect m2 [expr {$x - 0.3}] 27.0 [expr {$x + 0.3}] 33.0
-    rect m3 [expr {$x - 0.3}] 27.0 [expr {$x + 0.3}] 33.0
 }
 
 # g1: Cin, C', Cn and rg1 to the M1 gates
-via $xgl 32.4 3 4
+via $xgl 32.4 2 4
 wire m4 1.0 37 7 37 50
 wire m4 1.0 37 32.4 $xgl 32.4
 wire m4 1.0 32 18 37 18
@@ -303,7 +301,8 @@ pin m1_s m4 60 0 64 1
 foreach k {3 13 23 35 47 57 67} {
     via [sx xm1 $k] 31.0 4 5
 }
-rect m5 [expr {$x1 + 1.0}] 29.9 [expr {$xc - 6.96}] 33.6
+rect m5 [expr {$x1 + 1.0}] 30.1 [expr {$x2 + 1.0}] 31.7
+rect m5 [expr {$x2 - 1.0}] 30.1 [expr {$xc - 6.96}] 33.6
 
 # Cn to t1_b on m3 under the m1_s plate
 wire m3 0.6 49.0 5.0 49.0 2.0
@@ -634,7 +633,7 @@ foreach o {a b} sg {1 -1} {
 # gates: both heads of every finger, stubs to m2 bars, a inner and b outer
 set xl [expr {$xc - $rx34 - 2.0}]
 set xr [expr {$xc + $rx34 + 2.0}]
-array set lvl {a 3.2 b 4.2}
+array set lvl {a 3.2 b 4.6}
 foreach o {a b} { set gxs($o) {} }
 for {set j 1} {$j <= 56} {incr j} {
     set o [lindex $owner [expr {($j - 1) / 2}]]
@@ -713,13 +712,13 @@ wire m2 0.32 [expr {$xc + 27.2}] 105 [expr {$xc + 27.2}] 107
 set yc 136.0
 foreach sg {-1 1} s {a b} r {3 4} {
     set f [expr {$sg < 0}]
-    cap xcsh_$s [expr {$xc + $sg * 30.5}] $yc 14 $f
+    cap xcsh_$s [expr {$xc + $sg * 30.5}] $yc 13.5 $f
     cap xcint_$s [expr {$xc + $sg * 46.5}] $yc 11.5 $f
     res xrg$r [expr {$xc + $sg * 21.5}] 119 20
 
     # g3 and g4 on m5: gates, Csh, Cint, and rg3 or rg4 on m2
     set xg [expr {$sg < 0 ? $xl : $xr}]
-    via $xg 140 2 5
+    via $xg [expr {$y34 + $lvl(b)}] 2 5
     wire m5 2.0 $xg 140 [lindex [ctop xcint_$s] 0] 140
     via [lindex [ctop xcsh_$s] 0] 140 4 5
     via [lindex [ctop xcint_$s] 0] 140 4 5
