@@ -213,3 +213,41 @@ Contact cuts lost off grid
    Magic writes no cut for a contact that lies off the 0.01 um grid, and it
    gives no warning, which left an open in an early drawing. Every contact in
    layout/rxfe_core.tcl is snapped to the grid now.
+
+Supplies, returns and gates drawn for capacitance only
+   The first drawing (4eca0fa) fed vdd and vss on single 0.32 um met2
+   lines and reached X and the T2 drains through one cut. M1, M3 and M4
+   were contacted at one end of 10 and 6 um fingers. None of this showed
+   in sign-off, which extracts capacitance only. The core was redrawn with
+   gates contacted at both ends, stacked source and drain bars, Cbyp beside
+   the vss and t1_c pins and an m5 strap from the vdd pin to M5 and M6
+   (Corners and margins, section Resistive paths).
+
+Heads too close with both ends contacted
+   Turning off the generator's interleaved gate contacts put the poly heads
+   of neighbouring fingers 0.21 um apart at the 0.52 um pitch, against the
+   poly spacing rule. The M3, M4 row, whose neighbouring fingers belong to
+   different gates, runs at a 0.54 um pitch. The heads of M1, all on one
+   gate, are joined into poly, li and met1 bars at the 0.48 um pitch.
+
+A vss wire through the wider M1
+   The power-down switch's vss wire ran down on met2 at x = 87.8 um, which
+   the first drawing's M1 did not reach. The 70-finger M1 did, and every
+   terminal of M1 was shorted to vss. LVS caught it, and the wire now goes
+   round the row.
+
+Gate wiring of the redrawn M1
+   The gate straps on met2 and met3 next to the drain bar, and the t1_a
+   strap laid over them, raised the g1 to t1_a capacitance from 5.4 to
+   16.8 fF and g1 to vss from 18 to 37 fF. Cn no longer matched, and the
+   NF at ff_hot rose from 5.20 to 5.72 dB, over its 5.5 dB row, with the
+   gain at 16.74 dB. The straps are on met2 alone and further from the
+   drain bar, the t1_a strap covers the drain bar only, Cn is 5.8 um and
+   C' 7.7 um, and Csh is 13.5 um for the extra M3, M4 gate capacitance.
+   NF at ff_hot is 5.24 dB and the gain 17.88 dB (``signoff sim
+   signoff/rxfe.toml noise cg`` at tt and ff_hot on e028f05, extracted).
+
+T2 detuned by the new M3, M4 row
+   Fifty-six fingers of 3 um with their drain risers put the T2 peak 6.2 %
+   low at tt. CT2 is 5.3 um now, and the peak lies 0.4 % high at tt
+   (trim bench on e028f05, extracted).
