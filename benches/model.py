@@ -1,9 +1,11 @@
-"""The behavioural model's two signoff command benches.
+"""The behavioural model's signoff command benches.
 
-Usage: model.py iip3   (model IIP3 from tones at 2.444 and 2.445 GHz)
-       model.py gain   (model against the whole circuit at 20 MHz IF)
+Usage: model.py iip3       (model IIP3 from tones at 2.444 and 2.445 GHz)
+       model.py gain       (model against the whole circuit at 20 MHz and at 2 MHz IF)
+       model.py band       (the same at 20 MHz IF, RF at 2.402 and 2.480 GHz, LO 20 MHz below)
 """
 
+import collections
 import math
 import os
 import subprocess
@@ -14,6 +16,7 @@ import numpy as np
 import conversion
 import meas
 import post
+import sweeps
 
 ROOT = conversion.ROOT
 BINARY = os.path.join(ROOT, "build", "model", "rxfe_model")
@@ -26,6 +29,10 @@ LO_FREQ = post.LO_FREQ
 GAIN_RF = 2.462e9
 GAIN_IF = GAIN_RF - LO_FREQ
 GAIN_LEVEL_DBM = -40.0
+PRODUCT_RF = 2.444e9                       # 2 MHz product IF on LO_FREQ
+BAND_RF = (2.402e9, 2.480e9)
+BAND_IF = 20e6                             # LO this far below each band edge
+COMMUTATION_WINDOW = (100e-9, 200e-9)      # two periods of GAIN_IF
 IIP3_TONES = (2.444e9, 2.445e9)
 IIP3_IF = (IIP3_TONES[0] - LO_FREQ, 2 * IIP3_TONES[0] - IIP3_TONES[1] - LO_FREQ)
 IIP3_LEVEL_DBM = -40.0                     # IM3 some 25 dB over the model's noise in 250 kHz
@@ -73,7 +80,8 @@ def read_parameters(path):
 
 # VERILATOR RUN
 
-def run_model(folder, parameters, tones, level_dbm, record, name="model", binary=BINARY):
+def run_model(folder, parameters, tones, level_dbm, record, name="model", binary=BINARY,
+              lo_freq=LO_FREQ):
     """IF record (time, volts) of the model with one or two tones of level_dbm each."""
     if not os.path.isfile(binary):
         raise meas.MeasureError(f"{binary} is missing (make model builds it)")
@@ -87,7 +95,7 @@ def run_model(folder, parameters, tones, level_dbm, record, name="model", binary
 
     emf = 2 * meas.dbm_to_amplitude(level_dbm)
     arguments = [binary, f"+params={params_path}", f"+out={out_path}",
-                 f"+lo_hz={LO_FREQ:.12e}", f"+tone1_hz={tones[0]:.12e}",
+                 f"+lo_hz={lo_freq:.12e}", f"+tone1_hz={tones[0]:.12e}",
                  f"+tone2_hz={tones[1] if len(tones) == 2 else 0.0:.12e}",
                  f"+emf_v={emf:.12e}", f"+record_s={record[0]:.12e}",
                  f"+stop_s={record[1]:.12e}"]
@@ -119,6 +127,15 @@ def stack(folder, code):
 
 
 def at_frequency(freq, values, wanted):
+    """Complex value of an .ac sweep at one frequency, interpolated between its points."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.ndim != 1 or values.shape != freq.shape or freq.size < 2:
+        raise meas.MeasureError("the sweep needs two or more points, one value each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise meas.MeasureError("the sweep holds a NaN or inf value")
+    if np.any(np.diff(freq) <= 0):
+        raise meas.MeasureError("the sweep's frequencies do not rise")
     if not freq[0] <= wanted <= freq[-1]:
         raise meas.MeasureError(f"{wanted:g} Hz lies outside the sweep")
     return complex(np.interp(wanted, freq, values.real) + 1j * np.interp(wanted, freq, values.imag))
@@ -139,31 +156,130 @@ def one_pole(ohms, pole, freq):
 def commutation_transimpedance(folder, code, drain_amp):
     """IF volts per amp of differential drain current at GAIN_RF."""
     params = {"code": code, "drain_amp": f"{drain_amp:.6g}", "drain_freq": f"{GAIN_RF:.6g}"}
-    conversion.simulate(folder, "commutation", conversion.deck_text("commutation.sp", params),
-                        ["if_wave"])
-    wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
-    return meas.tone_amplitude(wave[:, 0], wave[:, 1], GAIN_IF, *conversion.WINDOW) / drain_amp
+    text = conversion.deck_text("commutation.sp", params)
+
+    # Two IF periods after 100 ns read the same as the 600 ns record within
+    # 0.002 dB, at a third of the run time.
+    text = sweeps.transient(text, sweeps.STEP, COMMUTATION_WINDOW[1])
+    conversion.simulate(folder, "commutation", text, ["if_wave"])
+    wave = kept_wave(folder, "commutation")
+    return meas.tone_amplitude(wave[:, 0], wave[:, 1], GAIN_IF, *COMMUTATION_WINDOW) / drain_amp
+
+
+def kept_wave(folder, name):
+    """The IF record that a deck just wrote, renamed after the deck so the next run keeps it."""
+    kept = os.path.join(folder, f"{name}_wave")
+    os.replace(os.path.join(folder, "if_wave"), kept)
+    return meas.read_wrdata(kept, 2)
+
+
+def circuit_gain(folder, name, code, rf_freq, lo_freq, level_dbm=GAIN_LEVEL_DBM):
+    """Gain in dB of the whole circuit, as the cg bench takes it, at this RF and LO."""
+    amplitude = meas.dbm_to_amplitude(level_dbm)
+    params = {"code": code, "rf_freq": f"{rf_freq:.6g}", "rf_amp": f"{2 * amplitude:.6g}",
+              "lo_freq": f"{lo_freq:.6g}"}
+    conversion.simulate(folder, name, conversion.deck_text("mixing.sp", params), ["if_wave"])
+    wave = kept_wave(folder, name)
+    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], rf_freq - lo_freq,
+                                       *conversion.WINDOW)
+    return 20 * math.log10(if_amplitude / amplitude)
+
+
+class UndecidedSign(meas.MeasureError):
+    """A two-tone product too near quadrature to give the sign of a3."""
+
+    def __init__(self, angle):
+        super().__init__(f"the product is {angle:.0f} degrees from the tones' 2 f1 - f2,"
+                         " which gives no sign for a3")
+        self.angle = angle
+
+
+def angle_alignment(angle):
+    """|cos| of the product's angle, 1 where a memoryless cubic of either sign puts it."""
+    try:
+        angle = float(angle)
+    except (TypeError, ValueError):
+        raise meas.MeasureError(f"product angle {angle!r} is not a number") from None
+    if not math.isfinite(angle):
+        raise meas.MeasureError(f"product angle {angle} is not finite")
+    return abs(math.cos(math.radians(angle)))
 
 
 def fit_cubic(fundamental, upper, product, amplitude):
-    """a3/a1 and the product's angle, compressive where the angle leaves the sign open.
+    """a3/a1 and the product's angle, the sign of a3 read from the angle.
 
-    A product near quadrature fits no real cubic. Its size still sets the
-    intercept, so a3 then takes the compressive sign that an RF model gives
-    a third-order term by default, and the angle is printed beside it.
+    A product within DECIDED (as a cosine) of quadrature fits no memoryless
+    cubic of either sign, and raises UndecidedSign with the angle.
     """
     angle = meas.product_angle(fundamental, upper, product)
-    alignment = math.cos(math.radians(angle))
-    sign = math.copysign(1, alignment) if abs(alignment) >= DECIDED else -1
-    if abs(alignment) < DECIDED:
-        print(f"note: the product is {angle:.0f} degrees from the tones' 2 f1 - f2, so a3 is"
-              " taken compressive", file=sys.stderr)
+    if angle_alignment(angle) < DECIDED:
+        raise UndecidedSign(angle)
+    sign = math.copysign(1, math.cos(math.radians(angle)))
     return meas.cubic_ratio(fundamental, upper, product, amplitude, sign=sign), angle
+
+
+def gain_error(model_db, circuit_db):
+    """|model - circuit| of two gains in dB."""
+    try:
+        model_db, circuit_db = float(model_db), float(circuit_db)
+    except (TypeError, ValueError):
+        raise meas.MeasureError(f"gains {model_db!r} and {circuit_db!r} are not numbers") from None
+    if not (math.isfinite(model_db) and math.isfinite(circuit_db)):
+        raise meas.MeasureError(f"gains {model_db} and {circuit_db} dB are not finite")
+    return abs(model_db - circuit_db)
+
+
+def worst_error(errors):
+    """Point and value of the largest gain error, from point: error in dB."""
+    if len(errors) < 2:
+        raise meas.MeasureError(f"{len(errors)} points, the band needs both edges")
+    point, value = meas.worst(errors, largest=True)
+    least = meas.worst(errors, largest=False)
+    if not math.isfinite(value) or least[1] < 0:
+        raise meas.MeasureError(f"gain errors {errors} are not all magnitudes")
+    return point, value
 
 
 def noise_density(nf_db, rs=SOURCE_OHMS, t0=T0):
     """Own noise of the circuit as a one-sided EMF density, V^2/Hz."""
     return 4 * meas.BOLTZMANN * t0 * rs * (10 ** (nf_db / 10) - 1)
+
+
+# CALIBRATION
+# Every figure of the model comes from the block simulations at GAIN_RF on
+# LO_FREQ, so a tone elsewhere shows how far the model reaches from there.
+Calibration = collections.namedtuple(
+    "Calibration", "code freq drain nf_db if_ohms if_pole_hz commutation")
+
+
+def calibrate(folder):
+    """Trim code and block figures at the calibration point, the stack's .ac over the band."""
+    code, _ = conversion.trim_search(folder)
+    freq, drain, nf_db = stack(folder, code)
+    ohms, pole = if_load(folder, code)
+
+    # The quad is driven with the drain current that the tone gives the stack.
+    emf = 2 * meas.dbm_to_amplitude(GAIN_LEVEL_DBM)
+    a1 = abs(at_frequency(freq, drain, GAIN_RF))
+    transimpedance = commutation_transimpedance(folder, code, a1 * emf)
+    commutation = transimpedance / one_pole(ohms, pole, GAIN_IF)
+    return Calibration(code, freq, drain, nf_db, ohms, pole, commutation)
+
+
+def parameters_at(calibration, rf_freq):
+    """Small-signal parameters for one tone at rf_freq, with a1 read off the stack's .ac there."""
+    return {"a1": abs(at_frequency(calibration.freq, calibration.drain, rf_freq)), "a3": 0.0,
+            "commutation": calibration.commutation, "if_ohms": calibration.if_ohms,
+            "if_pole_hz": calibration.if_pole_hz, "noise_v2_hz": noise_density(calibration.nf_db),
+            "seed": SEED}
+
+
+def model_gain(folder, name, parameters, rf_freq, lo_freq, level_dbm=GAIN_LEVEL_DBM):
+    """Gain in dB of the model for one tone, over the window that the circuit's gain uses."""
+    time, vif = run_model(folder, parameters, (rf_freq,), level_dbm, conversion.WINDOW,
+                          name=name, lo_freq=lo_freq)
+    amplitude = meas.tone_amplitude(time, vif, rf_freq - lo_freq, *conversion.WINDOW)
+    return 20 * math.log10(amplitude / meas.dbm_to_amplitude(level_dbm))
 
 
 # BENCHES
@@ -180,7 +296,22 @@ def iip3(folder):
     fundamental, product, upper = (meas.tone_phasor(time, vif, freq_if, *conversion.WINDOW)
                                    for freq_if in TWO_TONE_IF)
     emf = 2 * meas.dbm_to_amplitude(conversion.TWO_TONE_LEVEL_DBM)
-    ratio, angle = fit_cubic(fundamental, upper, product, emf)
+    post.emit("trim_code", code)
+    post.emit("a1_ms", a1 * 1e3)
+    post.emit("two_tone_iip3_dbm", conversion.TWO_TONE_LEVEL_DBM
+              + 10 * math.log10(abs(fundamental) / abs(product)))
+
+    # An undecided sign leaves a3 and the intercept out. The im3_angle_cos
+    # row then fails this corner on the figure printed here.
+    try:
+        ratio, angle = fit_cubic(fundamental, upper, product, emf)
+    except UndecidedSign as undecided:
+        post.emit("product_angle_deg", undecided.angle)
+        post.emit("im3_angle_cos", angle_alignment(undecided.angle))
+        print(f"note: {undecided}, so the model is not run", file=sys.stderr)
+        return 0
+    post.emit("product_angle_deg", angle)
+    post.emit("im3_angle_cos", angle_alignment(angle))
 
     # The two-tone's own fundamental sets the commutation gain here. The
     # intercept does not depend on it, and the gain bench measures it apart.
@@ -193,48 +324,63 @@ def iip3(folder):
     time, vif = run_model(folder, parameters, IIP3_TONES, IIP3_LEVEL_DBM, IIP3_RECORD)
     intercept, _, _ = meas.third_order_intercept(time, vif, IIP3_LEVEL_DBM, *IIP3_IF,
                                                  *IIP3_RECORD)
-
-    post.emit("trim_code", code)
-    post.emit("a1_ms", a1 * 1e3)
     post.emit("a3_over_a1", ratio)
-    post.emit("product_angle_deg", angle)
-    post.emit("two_tone_iip3_dbm", conversion.TWO_TONE_LEVEL_DBM
-              + 10 * math.log10(abs(fundamental) / abs(product)))
     post.emit("iip3_dbm", intercept)
     return 0
 
 
 def gain(folder):
-    code, _ = conversion.trim_search(folder)
-    freq, drain, nf_db = stack(folder, code)
-    a1 = abs(at_frequency(freq, drain, GAIN_RF))
-    ohms, pole = if_load(folder, code)
+    calibration = calibrate(folder)
+    circuit_db = circuit_gain(folder, "mixing", calibration.code, GAIN_RF, LO_FREQ)
+    circuit_2mhz_db = circuit_gain(folder, "mixing_2mhz", calibration.code, PRODUCT_RF, LO_FREQ)
+    parameters = parameters_at(calibration, GAIN_RF)
+    parameters_2mhz = parameters_at(calibration, PRODUCT_RF)
+    model_db = model_gain(folder, "model", parameters, GAIN_RF, LO_FREQ)
+    model_2mhz_db = model_gain(folder, "model_2mhz", parameters_2mhz, PRODUCT_RF, LO_FREQ)
 
-    # The quad is driven with the drain current that the tone gives the stack.
-    emf = 2 * meas.dbm_to_amplitude(GAIN_LEVEL_DBM)
-    transimpedance = commutation_transimpedance(folder, code, a1 * emf)
-    commutation = transimpedance / one_pole(ohms, pole, GAIN_IF)
-
-    circuit_db = conversion.conversion_gain(folder, code, GAIN_RF, GAIN_IF, GAIN_LEVEL_DBM)
-    parameters = {"a1": a1, "a3": 0.0, "commutation": commutation, "if_ohms": ohms,
-                  "if_pole_hz": pole, "noise_v2_hz": noise_density(nf_db), "seed": SEED}
-    time, vif = run_model(folder, parameters, (GAIN_RF,), GAIN_LEVEL_DBM, conversion.WINDOW)
-    amplitude = meas.tone_amplitude(time, vif, GAIN_IF, *conversion.WINDOW)
-    model_db = 20 * math.log10(amplitude / meas.dbm_to_amplitude(GAIN_LEVEL_DBM))
-
-    post.emit("trim_code", code)
-    post.emit("a1_ms", a1 * 1e3)
-    post.emit("commutation", commutation)
-    post.emit("if_ohms", ohms)
-    post.emit("if_pole_mhz", pole / 1e6)
-    post.emit("nf_db", nf_db)
+    post.emit("trim_code", calibration.code)
+    post.emit("a1_ms", parameters["a1"] * 1e3)
+    post.emit("commutation", calibration.commutation)
+    post.emit("if_ohms", calibration.if_ohms)
+    post.emit("if_pole_mhz", calibration.if_pole_hz / 1e6)
+    post.emit("nf_db", calibration.nf_db)
     post.emit("cg_db", circuit_db)
     post.emit("model_cg_db", model_db)
-    post.emit("gain_error_db", abs(model_db - circuit_db))
+    post.emit("gain_error_db", gain_error(model_db, circuit_db))
+
+    # The product IF on the same LO, from the same parameters
+    post.emit("a1_2mhz_ms", parameters_2mhz["a1"] * 1e3)
+    post.emit("cg_2mhz_db", circuit_2mhz_db)
+    post.emit("model_cg_2mhz_db", model_2mhz_db)
+    post.emit("gain_error_2mhz_db", gain_error(model_2mhz_db, circuit_2mhz_db))
     return 0
 
 
-MODES = {"iip3": iip3, "gain": gain}
+def band(folder):
+    calibration = calibrate(folder)
+    post.emit("trim_code", calibration.code)
+    post.emit("commutation", calibration.commutation)
+
+    errors = {}
+    for rf_freq in BAND_RF:
+        label = f"{rf_freq / 1e6:.0f}"
+        lo_freq = rf_freq - BAND_IF
+        circuit_db = circuit_gain(folder, f"mixing_{label}", calibration.code, rf_freq, lo_freq)
+        parameters = parameters_at(calibration, rf_freq)
+        model_db = model_gain(folder, f"model_{label}", parameters, rf_freq, lo_freq)
+        errors[label] = gain_error(model_db, circuit_db)
+        post.emit(f"a1_{label}_ms", parameters["a1"] * 1e3)
+        post.emit(f"cg_{label}_db", circuit_db)
+        post.emit(f"model_cg_{label}_db", model_db)
+        post.emit(f"gain_error_{label}_db", errors[label])
+
+    edge, worst = worst_error(errors)
+    post.emit("worst_edge_mhz", float(edge))
+    post.emit("gain_error_db", worst)
+    return 0
+
+
+MODES = {"iip3": iip3, "gain": gain, "band": band}
 
 
 def main(argv):

@@ -106,11 +106,32 @@ def test_fit_cubic_reads_the_sign_where_it_can():
         assert abs(angle) == pytest.approx(90 - sign * 90, abs=0.1)
 
 
-def test_fit_cubic_takes_a_product_in_quadrature_as_compressive(capsys):
-    ratio, angle = model.fit_cubic(1.0, 1.0, 0.01 * np.exp(1j * np.radians(112)), 0.1)
-    assert angle == pytest.approx(112.0)
-    assert ratio == pytest.approx(-0.01 / (0.75 + 0.0225) / 0.01)
-    assert "taken compressive" in capsys.readouterr().err
+@pytest.mark.parametrize("angle", [112.0, -70.0, 90.0, 61.0, -119.0])
+def test_fit_cubic_refuses_a_product_near_quadrature(angle):
+    with pytest.raises(model.UndecidedSign) as raised:
+        model.fit_cubic(1.0, 1.0, 0.01 * np.exp(1j * np.radians(angle)), 0.1)
+    assert raised.value.angle == pytest.approx(angle)
+    assert isinstance(raised.value, MeasureError)
+
+
+@pytest.mark.parametrize("angle, sign", [(59.0, 1), (-59.0, 1), (121.0, -1), (-180.0, -1)])
+def test_fit_cubic_reads_a_sign_inside_the_decided_range(angle, sign):
+    ratio, fitted = model.fit_cubic(1.0, 1.0, 0.01 * np.exp(1j * np.radians(angle)), 0.1)
+    assert fitted == pytest.approx(angle)
+    assert ratio == pytest.approx(sign * 0.01 / (0.75 - sign * 0.0225) / 0.01)
+
+
+@pytest.mark.parametrize("angle, alignment", [(0.0, 1.0), (180.0, 1.0), (-171.8, 0.98978),
+                                              (120.0, 0.5), (-60.0, 0.5), (112.0, 0.37461),
+                                              (90.0, 0.0)])
+def test_angle_alignment(angle, alignment):
+    assert model.angle_alignment(angle) == pytest.approx(alignment, abs=1e-5)
+
+
+@pytest.mark.parametrize("angle", [float("nan"), float("inf"), "wide", None])
+def test_angle_alignment_needs_a_number(angle):
+    with pytest.raises(MeasureError):
+        model.angle_alignment(angle)
 
 
 @pytest.mark.parametrize("values", [(0.0, 1.0, 0.01), (1.0, float("nan"), 0.01),
