@@ -29,8 +29,8 @@ CHARACTERISTICS = (
     ("Noise figure, overall", "estimate with the quad and IF stage", "noise",
      "nf_total_est_db", "dB", ""),
     ("IIP3", "2.444 and 2.445 GHz, 2 MHz IF", "model_iip3", "iip3_dbm", "dBm", ">= -20"),
-    ("IIP3, transistors", "2.462 and 2.472 GHz, -45 dBm a tone", "two_tone", "iip3_dbm", "dBm",
-     ""),
+    ("IIP3, transistors", "2.462 and 2.472 GHz, -45 dBm a tone", "model_iip3",
+     "two_tone_iip3_dbm", "dBm", ""),
     ("S11", "2.40 to 2.48 GHz, worst trim code", "s11", "s11_max_db", "dB", "<= -8"),
     ("Load-tank resonance error", "after trim", "trim", "res_error_pct", "%", "<= 1.5"),
     ("Load-tank resonance error", "untrimmed, code 4", "trim", "untrimmed_error_pct", "%", ""),
@@ -44,7 +44,9 @@ CHARACTERISTICS = (
     ("Model against transistor gain", "20 MHz IF, -40 dBm", "model", "gain_error_db", "dB",
      "<= 1"),
 )
-MODEL_BENCHES = ("model_iip3", "model")
+# Figures of the model; the model benches also print transistor figures.
+MODEL_FIGURES = {("model_iip3", "iip3_dbm"), ("model", "gain_error_db"),
+                 ("model", "gain_error_2mhz_db"), ("model_band", "gain_error_db")}
 
 # Mismatch rows: parameter, conditions, bench, figure, unit, limit
 SAMPLED = (
@@ -96,11 +98,13 @@ def sample_values(found, bench, name):
     return values, labels, netlists
 
 
-def source(bench, netlists):
+def source(bench, figure, netlists):
     if netlists != {"extracted"}:
         raise meas.MeasureError(f"{bench}: rxfe_core is {', '.join(sorted(netlists))},"
                                 " not extracted")
-    return "model, from the extracted core" if bench in MODEL_BENCHES else "extracted core"
+    if (bench, figure) in MODEL_FIGURES:
+        return "model, from the extracted core"
+    return "extracted core"
 
 
 # TABLES
@@ -117,7 +121,7 @@ def characteristics(found):
         _, least = meas.worst(values, largest=False)
         _, greatest = meas.worst(values, largest=True)
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(values['tt'])}"
-                     f" | {number(greatest)} | {unit} | {limit} | {source(bench, netlists)}"
+                     f" | {number(greatest)} | {unit} | {limit} | {source(bench, name, netlists)}"
                      f" | {', '.join(sorted(labels))} |")
     for parameter, conditions, bench, name, unit, limit in SAMPLED:
         values, labels, netlists = sample_values(found, bench, name)
@@ -125,7 +129,7 @@ def characteristics(found):
         _, greatest = meas.worst(values, largest=True)
         mean = sum(values.values()) / len(values)
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(mean)}"
-                     f" | {number(greatest)} | {unit} | {limit} | {source(bench, netlists)}"
+                     f" | {number(greatest)} | {unit} | {limit} | {source(bench, name, netlists)}"
                      f" | {', '.join(sorted(labels))} |")
     return lines
 
@@ -137,7 +141,7 @@ def trim_table(found):
         if ("trim", corner) not in found:
             raise meas.MeasureError(f"no run of trim at {corner}")
         figures, _, netlist = found[("trim", corner)]
-        source("trim", {netlist})
+        source("trim", "res_error_pct", {netlist})
         picked[corner] = int(runs.figure(figures, "trim_code"))
         columns[corner] = [figures.get(f"res_code{code}_ghz") for code in codes]
         if picked[corner] not in codes or columns[corner][picked[corner]] is None:

@@ -298,8 +298,9 @@ def iip3(folder):
     emf = 2 * meas.dbm_to_amplitude(conversion.TWO_TONE_LEVEL_DBM)
     post.emit("trim_code", code)
     post.emit("a1_ms", a1 * 1e3)
-    post.emit("two_tone_iip3_dbm", conversion.TWO_TONE_LEVEL_DBM
-              + 10 * math.log10(abs(fundamental) / abs(product)))
+    intercept, _, _ = meas.third_order_intercept(time, vif, conversion.TWO_TONE_LEVEL_DBM,
+                                                 *conversion.TWO_TONE_IF, *conversion.WINDOW)
+    post.emit("two_tone_iip3_dbm", intercept)
 
     # An undecided sign leaves a3 and the intercept out. The im3_angle_cos
     # row then fails this corner on the figure printed here.

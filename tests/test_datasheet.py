@@ -118,3 +118,11 @@ def test_main_rejects_a_bad_argument(tmp_path, capsys):
     sheet.write_text("x\n")
     assert datasheet.main(["datasheet.py", str(sheet), "no-label"]) == 1
     assert "LABEL=RUN" in capsys.readouterr().err
+
+
+def test_transistor_figure_of_a_model_bench_is_not_labelled_model():
+    assert datasheet.source("model_iip3", "iip3_dbm", {"extracted"}).startswith("model")
+    assert datasheet.source("model_iip3", "two_tone_iip3_dbm", {"extracted"}) == "extracted core"
+    assert datasheet.source("model_band", "gain_error_db", {"extracted"}).startswith("model")
+    with pytest.raises(MeasureError):
+        datasheet.source("model", "gain_error_db", {"schematic"})
