@@ -82,15 +82,16 @@ tt,ss_cold,ff_hot`` on 4eca0fa, whose circuits are those of 06c91d6, gave
 -171.8, -165.4 and -174.3 degrees (8, 15 and 6 degrees from 180) at tt,
 ss_cold and ff_hot on the extracted core, with the intercepts of the table
 below to 0.01 dB. A product nearer
-quadrature fits no memoryless cubic, and a3 is then taken compressive, as
-an RF model sets a third-order term by default. The bench prints the angle
-as product_angle_deg. With ``r`` the signed product over the lower tone, ``(a3/a1) A^2 = r / (3/4 - 9/4 r)``, which
+quadrature fits no memoryless cubic and gives a3 no sign. The bench then
+prints product_angle_deg and im3_angle_cos (the absolute cosine of the
+angle) but no intercept, and the row im3_angle_cos (at least 0.5) fails
+that corner, where a default sign once let the starved-quad fault pass. With ``r`` the signed product over the lower tone, ``(a3/a1) A^2 = r / (3/4 - 9/4 r)``, which
 includes the fundamental's own compression.
 
 Benches
 -------
 
-Two command benches of signoff/rxfe.toml carry the model. Each runs its own
+Three command benches of signoff/rxfe.toml carry the model. Each runs its own
 trim search and block simulations at the corner it is given, writes its
 parameter file (model.par) in its run folder and runs the model there.
 
@@ -105,12 +106,33 @@ parameter file (model.par) in its run folder and runs the model there.
      - trim, stack .ac and .noise, IF load .ac, the whole circuit's
        two-tone, then the model with tones at 2.444 and 2.445 GHz and
        -40 dBm each, over four periods of the 1 MHz spacing
-     - iip3_dbm (row iip3), two_tone_iip3_dbm, a3_over_a1
+     - iip3_dbm (row iip3), two_tone_iip3_dbm (row iip3_schematic, a
+       transistor figure), im3_angle_cos (row im3_angle_cos), a3_over_a1
    * - model
      - trim, stack .ac and .noise, IF load .ac, the commutation transient,
-       the whole circuit's gain at 20 MHz IF and -40 dBm, then the model
-       with the same tone
-     - gain_error_db (row model_agreement), cg_db, model_cg_db
+       the whole circuit's gain at 20 MHz and at 2 MHz IF and -40 dBm, then
+       the model with the same tones
+     - gain_error_db (row model_agreement), gain_error_2mhz_db (row
+       model_agreement_2mhz), cg_db, model_cg_db
+   * - model_band
+     - the same blocks, then the whole circuit and the model at 20 MHz IF
+       with the RF at 2.402 and 2.480 GHz and the LO 20 MHz below each
+     - gain_error_db (row model_agreement_band, the worse edge)
+
+The model is calibrated at 2.462 GHz with the LO at 2.442 GHz. a1 is read
+off the stack's .ac (2.40 to 2.48 GHz) at each tone's frequency, and the IF
+dependence is carried by the one pole fitted from 0.5 to 60 MHz. The
+commutation is measured once, at the calibration point, and held for every
+RF and LO, so the model does not carry how the split of the RF current
+between T2, Cc and the quad sources, or the quad's LO drive, changes across
+the band. On the first drawing that part is at most 0.29 dB, at 2.402 GHz at
+ss_cold. With a1 held at its 2.462 GHz value the model would read 0.73 dB
+high at 2.402 GHz at tt (1.03 dB at ss_hot), because the stack's
+transconductance falls from 43.8 to 39.9 mS there. These figures are from
+``signoff sim signoff/rxfe.toml model model_band model_iip3`` at the five
+corners on 4eca0fa with the benches of e0cf25e (extracted first drawing).
+The commutation transient runs 200 ns and is read over 100 to 200 ns, which
+at tt reads within 0.0015 dB of the 600 ns record.
 
 In model_iip3 the commutation comes from the two-tone's own fundamental,
 which the intercept does not depend on. The model runs at -40 dBm a tone,
@@ -214,20 +236,21 @@ With the planted fault the model's intercept falls to -22.72 dBm at ss_cold
 on the extracted core and to -22.71 dBm at tt on the schematic core
 (``signoff sim`` of model_iip3 on a patched copy of 06c91d6). At ss_hot the
 starved bias also takes the stack's transconductance down to 20.1 mS, about
-half the a1 of the table above, and the intercept stays at -15.49 dBm with
-the product at 112 degrees from 2 f1 - f2, so the fault is caught at the
-other four corners. That ss_hot run is ``signoff sim signoff/rxfe.toml
-model_iip3 --corner ss_hot`` on a patched copy of 4eca0fa (extracted),
-because the fit with the compressive fallback came after 06c91d6. The quad averages 12.9 uA a device at tt (bench quad_lo, schematic), a tenth of
+half the a1 of the table above, and the product lies at 112 degrees from
+2 f1 - f2 (im3_angle_cos 0.379). The bench then gives no intercept, so the
+row iip3 is not measured there and the row im3_angle_cos fails, where the
+old compressive default passed it at -15.49 dBm (``signoff sim
+signoff/rxfe.toml model_iip3 --corner ss_hot`` on a patched copy of 4eca0fa
+with the benches of e0cf25e, extracted). The quad averages 12.9 uA a device at tt (bench quad_lo, schematic), a tenth of
 half the design's 250 uA a side.
 
 Limits
 ------
 
-- The model is memoryless up to the quad. a1 is taken at one frequency,
-  while the stack's transconductance rises from 39.7 to 44.1 mS across 2.40
-  to 2.48 GHz at tt (stack .ac, extracted core), so a tone far from the one
-  the bench used is off by up to 0.9 dB.
+- The model is memoryless up to the quad. a1 follows the stack's .ac at the
+  tone, but the commutation is held at its calibration value, so across the
+  band the model leaves out up to 0.29 dB (rows model_agreement_2mhz and
+  model_agreement_band).
 - a3 lumps every third-order term of the chain into the front cubic. Most of
   it comes from the current division at the quad sources (Corners and
   margins, section Per-stage runs), so the model's compression and
