@@ -47,11 +47,17 @@ pending:
 	@cat signoff/pending
 
 # TRIM SEARCH
+# The code and the residual at the five corners and at the crossings of the
+# specification's ranges (the passive ones from benches/crossings.toml).
 trim: setup layout
-	@mkdir -p build
-	signoff sim $(CONFIG) trim --corner $(subst $(space),$(comma),$(CORNERS)) --out build/trim > build/trim.log
-	@sed -n 's/^trim \([a-z_]*\):.*\(trim_code=[0-9]*\).*/\1 \2/p' build/trim.log | tee build/trim.codes
-	@test $$(wc -l < build/trim.codes) -eq $(words $(CORNERS)) || { echo "trim: a corner gave no code"; exit 1; }
+	@rm -rf build/trim && mkdir -p build/trim
+	signoff sim $(CONFIG) trim --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/trim/corners > build/trim/corners.log
+	signoff sim $(CONFIG) trim --corner ff_hot --at vdd=1.62 --out build/trim/ff_hot_1v62 > build/trim/ff_hot_1v62.log
+	signoff sim $(CONFIG) trim --corner ss_cold --at vdd=1.98 --out build/trim/ss_cold_1v98 > build/trim/ss_cold_1v98.log
+	signoff sim $(CONFIG) trim --corner tt --at temp=-40,85 -j 2 --out build/trim/tt_temp > build/trim/tt_temp.log
+	signoff sim benches/crossings.toml trim --corner ss_cold_rc_low,ff_hot_rc_high -j 2 --out build/trim/passives > build/trim/passives.log
+	@grep -h '^trim ' build/trim/*.log | sed -n 's/^trim \([^:]*\):.*\(trim_code=[0-9]*\).*\(res_error_pct=[-0-9.e]*\).*/\1 \2 \3/p' | tee build/trim/codes.txt
+	@test $$(wc -l < build/trim/codes.txt) -eq 11 || { echo "trim: a corner or crossing gave no code"; exit 1; }
 
 # DESIGN REVIEW RUNS
 # quad_lo probes the quad's device currents, which only the schematic keeps.
@@ -131,6 +137,39 @@ quad-compare: setup layout
 	cd build/quad_compare/free && signoff sim $(CONFIG) cg two_tone --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_run > ../free.log
 	cd build/quad_compare/free && signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_quad_lo > ../free_quad_lo.log
 	@for v in design free; do echo "== $$v"; grep -h -E '^(cg|two_tone|quad_lo) ' build/quad_compare/$$v.log build/quad_compare/$${v}_quad_lo.log; done | tee build/quad_compare/table.txt
+
+# RESISTIVE PATHS OF THE DRAWN CORE
+# Outside CI, on build/layout/rxfe_core.gds as it stands. benches/rc.toml
+# extracts the core with wire resistance into build/rc, so the capacitance-only
+# netlist in build/extracted is left to sign-off. paths solves the supply,
+# return and stack paths in seconds. rc also puts the in-finger gate resistance
+# of the fingers listed in GATES into the netlist and compares noise, idd and cg
+# with the capacitance-only benches, each at its nominal sample.
+.PHONY: paths rc
+GATES ?= build/layout/rxfe_core.gates
+RC_CONFIG := benches/rc.toml
+RC_CORNERS := tt ff_hot
+RC_BENCHES := noise idd cg
+RC_EXTRACT = test -s build/layout/rxfe_core.gds || { echo "no build/layout/rxfe_core.gds"; exit 1; }; \
+	mkdir -p build/rc; rm -f build/rc/paths.txt build/rc/paths.status; \
+	signoff extract $(RC_CONFIG) rxfe_core --to build/rc --out build/rc/extract > build/rc/extract.log || { tail -5 build/rc/extract.log; exit 1; }; \
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/paths.py build/rc/rxfe_core.spice > build/rc/paths.txt; echo $$? > build/rc/paths.status
+
+paths:
+	@$(RC_EXTRACT)
+	@cat build/rc/paths.txt
+	@test "$$(cat build/rc/paths.status)" = 0 || { echo "paths: a path is over its budget or was not solved"; exit 1; }
+
+rc: setup
+	@test -s $(GATES) || { echo "rc: no gates table $(GATES)"; exit 1; }
+	@$(RC_EXTRACT)
+	$(PYTHON) benches/gates.py $(GATES) > build/rc/gates.txt
+	signoff sim $(RC_CONFIG) $(RC_BENCHES) -D gates=$(GATES) --corner $(subst $(space),$(comma),$(RC_CORNERS)) --samples 0 -j 2 --out build/rc/rc_run > build/rc/rc_run.log || echo "rc: signoff sim $(RC_CONFIG) exited non-zero, see build/rc/rc_run.log"
+	signoff sim $(CONFIG) $(RC_BENCHES) --corner $(subst $(space),$(comma),$(RC_CORNERS)) --samples 0 -j 2 --out build/rc/c_run > build/rc/c_run.log || echo "rc: signoff sim $(CONFIG) exited non-zero, see build/rc/c_run.log"
+	@$(PYTHON) benches/rc.py shifts build/rc/c_run build/rc/rc_run > build/rc/shifts.txt; echo $$? > build/rc/shifts.status
+	@cat build/rc/gates.txt build/rc/paths.txt build/rc/shifts.txt
+	@test "$$(cat build/rc/paths.status)" = 0 || { echo "rc: a path is over its budget or was not solved"; exit 1; }
+	@test "$$(cat build/rc/shifts.status)" = 0 || { echo "rc: a shift is over its budget or was not measured"; exit 1; }
 
 # DATASHEET PLOTS
 # plots runs s11, trim and enable into build/plots/run unless PLOT_RUN names a

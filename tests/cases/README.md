@@ -8,3 +8,5 @@ Every file here is written by the project itself.
 | wrdata_ac_rc.txt, wrdata_tran_rc.txt | `ngspice -b wrdata_rc.sp`, run in this folder | tests/test_meas.py (reader cases) |
 | headroom_cells.spice | by hand, in the layout of the cells netlist that signoff writes | tests/test_headroom.py |
 | plots/ | by hand, made-up values in the layout of the files under build/sweeps | tests/test_plots.py |
+| paths/ | by hand, in the layout of Magic's rc extraction | tests/test_paths.py |
+| gates/ | by hand: gates tables, a reduced schematic and two rc-extracted fingers | tests/test_gates.py, tests/test_rc.py |
