@@ -7,8 +7,8 @@
 * Cin, 3.3 pF DC block (20 ohm at 2.44 GHz) in two plates, bottom plates on lna_in
 xcin1 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcin2 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
-xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7                $ C', sets input Q near 1.4 with LG of 8 nH
-xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8               $ Cn, equal to Cgd of M1 at the operating point
+xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4                $ C', sets input Q near 1.4 with LG of 8 nH
+xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05               $ Cn, equal to Cgd of M1 at the operating point
 xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 39.8 kohm, gate bias noise well below 50 ohm source
 
 * M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V.

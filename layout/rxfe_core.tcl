@@ -233,8 +233,8 @@ set xe2 217.0
 # LNA INPUT
 cap xcin1 18 18 28.3 1
 cap xcin2 18 50 28.3 1
-cap xcgs 47 20 7.7
-cap xcn 47 7 5.8
+cap xcgs 47 20 7.4
+cap xcn 47 7 6.05
 res xrg1 44 61 40
 mos xm1 nfet_01v8_lvt 72 30 4 0.15 70 2
 mos xm1r nfet_01v8_lvt 72 42 4 0.15 12
@@ -246,9 +246,9 @@ pin lna_in m3 3 0 8 4
 
 # M1
 # Seventy fingers of 4 um, contacted at both ends: the heads are merged into
-# poly, li and m1 bars with an m2 strap over each, so the gate sees about
-# 3 ohm. The straps stay off m3 and the t1_a strap stays over the drain bar,
-# because both added gate-drain capacitance that Cn then had to follow. Sources and drains leave on m2, m3 and m4 bars inside the body.
+# poly, li and m1 bars with m2 and m3 straps over each, kept 0.7 um from the
+# drain and source bars. The t1_a strap stays over the drain bar, because
+# over the gate straps it added gate-drain capacitance that Cn had to follow. Sources and drains leave on m2, m3 and m4 bars inside the body.
 set s {}; set d {}
 for {set k 0} {$k <= 70} {incr k} { if {$k % 2} { lappend d $k } else { lappend s $k } }
 sdbus xm1 $s 28.3 29.8
@@ -278,13 +278,22 @@ foreach sg {-1 1} {
     rect m2 [expr {$xgl - 0.3}] [expr {$e + $sg * 0.4}] [expr {$xgr + 0.3}] [expr {$e + $sg * 1.2}]
 }
 foreach x [list $xgl $xgr] {
-    rect m2 [expr {$x - 0.3}] 27.0 [expr {$x + 0.3}] 33.0
+    rect m2 [expr {$x - 0.6}] 26.8 [expr {$x + 0.6}] 33.2
+    rect via2 [expr {$x - 0.5}] 26.9 [expr {$x + 0.5}] 33.1
+    rect m3 [expr {$x - 0.6}] 26.8 [expr {$x + 0.6}] 33.2
 }
 
+# straps laid over on m3 (both) and m4 (top), fed from g1 at the left end
+foreach y1 {32.4 26.8} y2 {33.2 27.6} {
+    rect via2 [expr {$xgl - 0.5}] [expr {$y1 + 0.1}] [expr {$xgr + 0.5}] [expr {$y2 - 0.1}]
+    rect m3 [expr {$xgl - 0.6}] $y1 [expr {$xgr + 0.6}] $y2
+}
+rect via3 [expr {$xgl - 0.5}] 32.5 [expr {$xgr + 0.5}] 33.1
+rect m4 [expr {$xgl - 0.6}] 32.4 [expr {$xgr + 0.6}] 33.2
+
 # g1: Cin, C', Cn and rg1 to the M1 gates
-via $xgl 32.4 2 4
-wire m4 1.0 37 7 37 50
-wire m4 1.0 37 32.4 $xgl 32.4
+wire m4 2.0 37 7 37 50
+rect m4 36 31.8 [expr {$xgl - 0.6}] 33.8
 wire m4 1.0 32 18 37 18
 wire m4 1.0 32 50 37 50
 wire m4 1.0 37 20 42.5 20
