@@ -527,3 +527,160 @@ Freeing the sources lets the quad conduct at the crossing, but it costs
 0.1 to 0.2 dB of gain at every corner and 0.34 dB of intercept at the worst
 corner. The run does not separate the causes, and the trap's own loss (a
 coil Q of 10) is one of them. The design keeps Cc direct to T2.
+
+Resistive paths
+---------------
+
+Sign-off extracts the core with capacitance only, and the kit's MOSFET
+model has no gate resistance. ``make paths`` extracts the drawn core with
+wire resistance (benches/rc.toml) into build/rc and solves each budgeted
+path from its pin, with equal currents into every terminal that the pin
+feeds, and the worst terminal held to the budget. ``make rc`` then runs
+noise, idd and cg at tt and ff_hot on that netlist against the
+capacitance-only benches of signoff/rxfe.toml, each at its nominal
+sample. Magic's rc extraction reaches each finger's gate terminal at
+mid-channel through the poly contacts and half the finger's poly, so make
+rc scales that lumped poly out of the wires at the terminal and puts the
+distributed figure of the drawn fingers (build/layout/rxfe_core.gates,
+benches/gates.py) in series with every finger.
+
+The first drawing (commit 4eca0fa, extracted, ``make rc
+GATES=benches/rc_first_drawing.gates``, runs build/rc/rc_run and
+build/rc/c_run) failed every budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - 4eca0fa worst (ohm)
+     - aae1a80 worst (ohm)
+     - aae1a80 mean (ohm)
+     - Budget (ohm)
+   * - t2_a to M3 drains, t2_b to M4 drains
+     - 12.7, 12.5
+     - 4.48, 4.16
+     - 4.45, 4.12
+     - 1
+   * - t1_c to M3, M4 sources
+     - 10.3
+     - 2.68
+     - 2.53
+     - 1
+   * - t1_a to M1 drains
+     - 1.96
+     - 1.89
+     - 1.77
+     - 1
+   * - m1_s to M1 sources
+     - 1.14
+     - 1.02
+     - 0.89
+     - 1
+   * - vss to M1r sources
+     - 57.4
+     - 4.97
+     - 4.51
+     - 1
+   * - vss to each Cbyp bottom plate
+     - 25.1, 82.4
+     - 0.37, 0.42
+     - 0.37, 0.42
+     - 1
+   * - vdd to M5, M6 sources
+     - 112
+     - 3.71
+     - 3.47
+     - 2
+   * - vdd, vss to every other source, drain or plate
+     - 128, 172 (bodies included)
+     - 82.9, 31.1
+     - 62.1, 25.5
+     - 5
+
+The redrawn core (commit aae1a80, ``make paths``, extracted) meets the Cbyp
+budget, and most of what is left on the other paths lies inside the
+devices. Magic's extraction joins each source or drain strip to its metal
+through the diffusion contacts of that strip (185 ohm a contact on n
+diffusion, 585 ohm on p diffusion in the kit's tech file), about 67 ohm for
+a 3 um strip of M3. The 14 drain strips of M3 then set 4.3 of its 4.45 ohm
+before any wiring, and the same floor holds the other stack paths, M1r,
+M5 and M6, and the minimum-size trim drivers and pulls, which carry no DC
+current. Meeting 1 ohm on the stack would take several times the device
+widths. The budgets stay in signoff/pending with these figures.
+
+Gate resistance from the drawn fingers (benches/gates.py on the gates
+table of aae1a80): M1 2.6 ohm (1.5 ohm of poly in 70 fingers of 4 um
+contacted at both ends and 1.1 ohm of contacts), M3 and M4 5.6 ohm each,
+each quad device 16.7 ohm, against the budgets of 3, 10 and 20 ohm. The
+first drawing's were 43.7, 56.8 and 16.7 ohm.
+
+Trim centring
+-------------
+
+The trim's frequency steps from ``make trim`` on commit aae1a80 (extracted),
+with the code picked at each corner and crossing and its residual:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps from code 0 to 7 (%)
+     - Code
+     - Residual (%)
+   * - tt
+     - 2.34, 2.34, 2.12, 2.27, 1.76, 1.97, 1.63
+     - 3
+     - 0.34
+   * - ss_hot
+     - 2.49, 2.49, 2.25, 2.38, 1.90, 2.09, 1.76
+     - 1
+     - 0.29
+   * - ss_cold
+     - 2.49, 2.49, 2.26, 2.38, 1.90, 2.11, 1.76
+     - 1
+     - 0.56
+   * - ff_hot
+     - 2.19, 2.20, 1.98, 2.17, 1.63, 1.85, 1.51
+     - 6
+     - 0.41
+   * - ff_cold
+     - 2.19, 2.20, 1.98, 2.17, 1.63, 1.85, 1.51
+     - 6
+     - 0.30
+   * - ff, 85 C, 1.62 V
+     -
+     - 6
+     - 0.45
+   * - ss, -40 C, 1.98 V
+     -
+     - 1
+     - 0.64
+   * - tt, -40 C and 85 C
+     -
+     - 3, 3
+     - 0.45, 0.27
+   * - ss, -40 C, low R and C
+     -
+     - 6
+     - 0.71
+   * - ff, 85 C, high R and C
+     -
+     - 1
+     - 0.90
+
+Every corner and crossing ends within 0.90 % and off codes 0 and 7, so
+each keeps a spare code at the end it uses. Bit 2 is drawn in 5.5 um units
+(5.6 um before), which takes the MSB step at tt from 2.59 % on the first
+drawing to 2.27 %, between its neighbours. CT2 is 5.3 um, so the T2 peak
+lies 0.37 % high at tt.
+
+The aim of every step within 2.0 to 2.4 % is out of reach of a binary
+array, and we record it as missed. The steps from code 0 to 1, 2 to 3, 4 to
+5 and 6 to 7 all add the same bit-0 capacitance, while the tank
+capacitance grows by about 1.3 from code 0 to code 6, so the last step is
+about 0.75 of the first: 2.34 % against 1.63 % at tt here. Three drawings
+record it (at tt): 4eca0fa with 2.33 to 1.62 % and a 2.59 % MSB step,
+58096fb with 2.36 to 1.63 %, and aae1a80 with 2.34 to 1.63 %. Equal
+frequency steps need a thermometer-coded array with units graded over the
+code range, which is a new decoder in the core and is left for a later
+review.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan (cases 1 to 12), and again on the first cut's
-netlist before the core was drawn (cases 13 to 24). Our own reading of the
-plan added case 25. Each row gives the failing case, its severity, what the
+netlist before the core was drawn (cases 13 to 24), and a third time on
+the drawn core and the plan beyond the specification (cases 25 to 35, of
+which 32 to 35 belong to the I/Q variant and get their rows with it). Our
+own reading of the plan added case P1. Each row gives the failing case, its severity, what the
 design does about it and the test or run that covers it.
 
 The first review worked by reading and hand calculation, so the figures of
@@ -294,7 +296,7 @@ tt and 27 C, read from an .op or .ac of one device alone.
      - M3r has a deep n-well of its own. Leaving out the deep n-well of M3
        and M4 is the planted layout fault, which LVS must catch.
      - lvs and the fault dnw_missing in the drawn core's configuration.
-   * - 25
+   * - P1
      - The CMFB margin was measured with 1 pF between the IF pins, which the
        common-mode loop does not see. 2 pF from each pin to vss is also an
        allowed load and lowers the loop's output pole about fourfold (a
@@ -307,6 +309,89 @@ tt and 27 C, read from an .op or .ac of one device alone.
        the pins (``signoff sim signoff/rxfe.toml cmfb_loop`` at the five
        corners on 4eca0fa, extracted).
      - Row cmfb_stability, through the cmfb_loop bench.
+
+Review of the drawn core
+------------------------
+
+The drawn core of 4eca0fa was extracted with wire resistance and read as a
+layout. The cases below are that review's, and the record of the first
+drawing is ``make rc GATES=benches/rc_first_drawing.gates`` on 4eca0fa
+(extracted, Corners and margins, section Resistive paths). The redrawn
+core's figures are from ``make paths`` and ``make rc`` on aae1a80.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 25
+     - vdd and vss entered on single 0.32 um met2 lines: 112 ohm from vdd
+       to the M5, M6 sources, 56 ohm from vss to the M1r sources, 25 and
+       82 ohm to the two Cbyp plates.
+     - high
+     - vdd reaches M5 and M6 on an m5 strap through five via4 stacks
+       (3.5 ohm). M1r has its own m4 strap to the vss pin (4.5 ohm), and
+       Cbyp sits beside the vss and t1_c pins (0.37 and 0.42 ohm). Most of
+       what is left lies in the devices' own diffusion contacts (section
+       Resistive paths), so the 1 and 2 ohm budgets are not met and stand
+       in signoff/pending.
+     - ``make paths`` and ``make rc``.
+   * - 26
+     - M1, M3 and M4 were contacted at one end of 10 and 6 um fingers,
+       about 44 and 57 ohm of gate resistance.
+     - high
+     - M1 is 70 fingers of 4 um and M3, M4 are 28 fingers of 3 um, all
+       contacted at both ends: 2.6 ohm for M1 and 5.6 ohm for M3 and M4
+       (benches/gates.py), written beside the devices in
+       circuits/rxfe_core.sp. Magic's extraction does carry the poly to
+       mid-channel, so make rc replaces that lumped poly with the
+       distributed figure.
+     - ``make rc`` (build/rc/gates.txt).
+   * - 27
+     - X reached M3 and M4 through one via2 and one via3 cut at 1.44 mA,
+       and each T2 drain through one cut at 0.7 mA.
+     - medium
+     - The source and drain bars of M3, M4 carry 68 to 85 cuts a level,
+       X leaves through one via4 cut at each row end (2.49 mA a cut at
+       85 C), M1 through seven via4 cuts and M5, M6 through five. The
+       counts are written beside them in layout/rxfe_core.tcl, from the
+       GDS.
+     - Read in the layout script, and ``make paths``.
+   * - 28
+     - The rows of M3, M4, the quad and M5, M6 ended on active fingers.
+     - low
+     - A dummy finger at each end of those rows, with every terminal on
+       the row's source net, which LVS drops.
+     - lvs of the drawn core, and the IF offset over eight samples (row
+       if_offset).
+   * - 29
+     - The heavy MSB step (2.59 %) set the worst trim residual, where tt
+       landed.
+     - medium
+     - Bit 2 uses 5.5 um units. The MSB step is 2.27 % at tt and every
+       corner and crossing ends within 0.91 % on codes 1 to 6. A
+       binary array repeats the bit-0 step at codes 0 to 1 and 6 to 7 over
+       a capacitance ratio of about 1.3, so steps within 2.0 to 2.4 % at
+       every code are out of its reach (signoff/pending).
+     - ``make trim`` on aae1a80 (Corners and margins, section Trim centring).
+   * - 30
+     - model_agreement compared the model only where its blocks were
+       measured.
+     - medium
+     - Rows model_agreement_2mhz and model_agreement_band, the model driven
+       from its calibration parameters at 2 MHz IF and at the band edges.
+     - Both rows at every corner (bench model and model_band).
+   * - 31
+     - An undecided sign of a3 was taken compressive, which let the
+       starved-quad fault pass at ss_hot.
+     - medium
+     - The bench gives no intercept where the product lies within 60
+       degrees of quadrature, and row im3_angle_cos fails that corner.
+     - im3_angle_cos at every corner, and the fault quad_mirror_tenth.
 
 Review of the vb_r loop
 -----------------------
