@@ -808,8 +808,8 @@ foreach sg {-1 1} {
     set xt [expr {$sg < 0 ? [lindex [ctop xct2] 0] - 1 : [lindex [cbot xct2] 0] - 0.24}]
     rect m4 $xt [expr {$y2 - 1}] [expr {$xc + $sg * 7.5}] [expr {$y2 + 1}]
     via $xd $y2 4 5
-    set xe [expr {$sg < 0 ? 1.0 : $xe2 - 1.0}]
-    wire m5 6.0 $xd $y2 $xe $y2
+    set xe [expr {$sg < 0 ? 0.0 : $xe2}]
+    rect m5 $xd [expr {$y2 - 3.0}] $xe [expr {$y2 + 3.0}]
 }
 pin t2_a m5 0 157 1 163
 pin t2_b m5 [expr {$xe2 - 1}] 157 $xe2 163
