@@ -19,34 +19,35 @@ T1 (2 x 2 nH, k = 0.7) and T2 (2 x 5 nH, k = 0.7) are centre-tapped transformers
 
 ## Results
 
-Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit a376d48, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
-
-In that run every row that gates met its limit and the NF stretch goal was missed, as the table shows, but the planted model fault was not caught: under the starved-quad fault the a3 fit of model_iip3 stopped with an error at ss_hot (doc/failures.rst, section Model). The verdict line of that run is not recorded. The fit was repaired in 6f44e61, whose clean-clone CI run gave `SIGNOFF PASS` on both configurations (doc/design_review.rst, case 19), and the tables keep the figures of a376d48.
+Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of commit 3b0b765, at the five corners of the specification (worst corner shown), with the core extracted from its layout (capacitance only) and the bias block, IF load and coils from their schematics. The verdict of that run was `SIGNOFF PASS` on both configurations, with both planted faults of rxfe.toml and the layout fault of rxfe_core.toml caught. Gain is the IF differential amplitude over the incident RF amplitude at -40 dBm.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Conversion gain, 20 MHz IF, after trim | at least 16 dB | 18.33 dB (22.59 dB at tt) | ff_hot | met (extracted core) |
-| Conversion gain, 2 MHz product IF, typical | at least 16 dB | 22.53 dB | tt | met (extracted core) |
-| Conversion gain, 2 MHz product IF, after trim | at least 16 dB | 18.33 dB | ff_hot | met (extracted core) |
-| Noise figure, LNA and transconductor (.noise) | at most 5.5 dB | 5.20 dB (3.99 dB at tt) | ff_hot | met (extracted core) |
-| Noise figure, stretch | at most 4 dB | 5.20 dB | ff_hot | missed (stretch, gates nothing) |
-| Overall noise figure, estimate with the quad | reported | 5.9 to 10.3 dB | all | estimate (extracted core) |
-| S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -10.42 dB | ss_hot | met, stretch -10 dB met (extracted core) |
-| Tank resonance error after trim | at most 1.5 % | 1.23 % | tt | met (extracted core) |
-| Untrimmed resonance error (code 4) | reported | 1.40 to 6.21 % | all | reported (extracted core) |
-| Power-down current, vdd and iref | at most 2 uA | 0.35 uA | ff_hot | met (extracted core) |
-| Enable settling to 2 % | at most 2 us | 1.36 us | ss_cold | met (extracted core) |
-| Supply current, 8 mismatch samples at tt | at most 2.5 mA | 2.36 mA | tt sample 2 | met (extracted core) |
+| Conversion gain, 20 MHz IF, after trim | at least 16 dB | 17.69 dB (21.95 dB at tt) | ff_hot | met (extracted core) |
+| Conversion gain, 2 MHz product IF, typical | at least 16 dB | 21.99 dB | tt | met (extracted core) |
+| Conversion gain, 2 MHz product IF, after trim | at least 16 dB | 17.78 dB | ff_hot | met (extracted core) |
+| Noise figure, LNA and transconductor (.noise) | at most 5.5 dB | 5.34 dB (4.13 dB at tt) | ff_hot | met (extracted core) |
+| Noise figure, stretch | at most 4 dB | 5.34 dB | ff_hot | missed (stretch, gates nothing) |
+| Overall noise figure, estimate with the quad | reported | 5.9 to 10.8 dB | all | estimate (extracted core) |
+| S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -9.17 dB | ss_hot | met, stretch -10 dB missed at ss_hot (extracted core) |
+| Tank resonance error after trim | at most 1.5 % | 0.56 % | ss_cold | met (extracted core) |
+| Untrimmed resonance error (code 4) | reported | 1.88 to 6.52 % | all | reported (extracted core) |
+| Power-down current, vdd and iref | at most 2 uA | 0.34 uA | ff_hot | met (extracted core) |
+| Enable settling to 2 % | at most 2 us | 1.39 us | ss_cold | met (extracted core) |
+| Supply current, 8 mismatch samples at tt | at most 2.5 mA | 2.44 mA | tt sample 6 | met (extracted core) |
 | CMFB phase margin, worse of the two IF loads | at least 60 deg | 65.6 deg | ff_hot | met (extracted core) |
 | CMFB phase margin, 2 pF from each IF pin to vss | at least 60 deg | 65.6 deg | ff_hot | met (extracted core) |
-| Transistor IIP3, tones at 20 and 30 MHz IF, -45 dBm each (project row) | at least -20 dBm | -17.10 dBm (-15.10 dBm at tt) | ss_cold | met (extracted core) |
-| IF DC offset, 8 mismatch samples at tt | reported | -1.35 to 0.88 mV | tt | reported (extracted core) |
-| IIP3, tones at 2.444 and 2.445 GHz (behavioural model) | at least -20 dBm | -17.16 dBm (-15.15 dBm at tt) | ss_cold | met (model, from the extracted core) |
-| Model against transistor gain at 20 MHz IF | at most 1 dB | 0.08 dB | ff_hot | met (model against the extracted core) |
+| Transistor IIP3, tones at 20 and 30 MHz IF, -45 dBm each (project row) | at least -20 dBm | -17.92 dBm (-14.54 dBm at tt) | ss_cold | met (extracted core) |
+| IF DC offset, 8 mismatch samples at tt | reported | -0.60 to 3.32 mV | tt | reported (extracted core) |
+| IIP3, tones at 2.444 and 2.445 GHz (behavioural model) | at least -20 dBm | -17.99 dBm (-14.59 dBm at tt) | ss_cold | met (model, from the extracted core) |
+| Model against transistor gain at 20 MHz IF | at most 1 dB | 0.09 dB | ff_hot | met (model against the extracted core) |
+| Model against transistor gain at 2 MHz IF (project row) | at most 1 dB | 0.05 dB | ss_hot | met (model against the extracted core) |
+| Model against transistor gain at the band edges (project row) | at most 1 dB | 0.26 dB | ss_cold | met (model against the extracted core) |
+| Sign of the model's a3, \|cos\| of the product angle (project row) | at least 0.5 | 0.987 | ss_cold | met (extracted core) |
 
-The signoff tool labels the rows "on the schematic" because the bias block, the IF load and the coils are not drawn; its netlist of rxfe_core is the one extracted by Magic.
+The signoff tool labels the rows "on the schematic" because the bias block, the IF load and the coils are not drawn; its netlist of rxfe_core is the one extracted by Magic. That run took 3401 s of wall time on 8 cores, two of which ran `make rc` beside it.
 
-The trim search picks code 3 at tt, codes 1 and 2 at the slow corners and code 6 at the fast corners, so every corner keeps a spare code at the end that it uses. The reference design that the technique comes from, described in the journal paper "A 2.4 GHz fully integrated low-power current-reused receiver front-end in 0.18 um CMOS", measured 28.5 dB of conversion gain and 6.6 dB of noise figure at a 250 kHz IF while dissipating 1.74 mW from 1.2 V (its Section 3 and Table 1).
+The trim search picks code 3 at tt, code 1 at the slow corners and code 6 at the fast corners, so every corner keeps a spare code at the end that it uses. The reference design that the technique comes from, described in the journal paper "A 2.4 GHz fully integrated low-power current-reused receiver front-end in 0.18 um CMOS", measured 28.5 dB of conversion gain and 6.6 dB of noise figure at a 250 kHz IF while dissipating 1.74 mW from 1.2 V (its Section 3 and Table 1).
 
 The margins over corners, the repairs toward the design aims and the runs outside CI are in doc/corners.rst.
 
@@ -54,16 +55,18 @@ The margins over corners, the repairs toward the design aims and the runs outsid
 
 ![rxfe_core layout](doc/rxfe_core_layout.png)
 
-layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
+layout/rxfe_core.tcl draws the core with Magic from the kit's device generators, with its placement, matching and wires written out and every port a labelled pin at the edge. `make layout` writes build/layout/rxfe_core.gds and the table of drawn gate fingers, and `make layout-png` redraws the picture above with KLayout in batch mode. Its own configuration, signoff/rxfe_core.toml, holds the DRC (Magic and the kit's KLayout deck), LVS, extraction, the core's tank resonance on the extracted netlist, and the planted layout fault.
 
-Figures from `signoff run signoff/rxfe_core.toml` in `.ci/run` on a clean clone of commit 4336971, whose core is the one drawn now. The verdict line of that run is not recorded.
+The core is drawn for its resistance as well as its capacitance. M1 (70 fingers of 4 um) and M3, M4 (28 fingers of 3 um each) are contacted at both ends, for 2.6 and 5.6 ohm of gate resistance. Their sources and drains leave on stacked bars of met2 to met4 with the cut counts written beside them, Cbyp sits beside the vss and t1_c pins, and vdd reaches M5 and M6 on a met5 strap. The rows of M3, M4, the quad and M5, M6 end in dummy fingers. Sign-off extracts capacitance only, so `make paths` and `make rc` extract the core with wire resistance and show what it leaves (doc/corners.rst, section Resistive paths). The stack paths stay above their 1 ohm budgets, mostly in the devices' own diffusion contacts, and the noise figure still rises by 0.7 dB at tt and 1.0 dB at ff_hot with wire and gate resistance, against a 0.2 dB budget (signoff/pending).
+
+Figures from `signoff run signoff/rxfe_core.toml` in `.ci/run` on a clean clone of commit 3b0b765, verdict `SIGNOFF PASS`:
 
 | Check | Figure | Status |
 |---|---|---|
 | Area | 49087 um2 (about 217 x 226 um) | reported |
 | DRC, Magic and the kit's KLayout deck | 0 errors | passed |
 | LVS against circuits/rxfe_core.sp | netlists match | passed |
-| Tank resonance after trim, extracted core | 1.23 % at tt (limit 1.5 %) | met |
+| Tank resonance after trim, extracted core | 0.56 % at ss_cold, 0.34 % at tt (limit 1.5 %) | met |
 | Planted fault: deep n-well of M3, M4 left out | caught by LVS | passed |
 
 ## Ports
@@ -104,7 +107,7 @@ make gain         # draws the core, then the whole circuit at typical: trim sear
 bash .ci/run      # what CI runs: set-up, the tests, the drawn core and `signoff run` on every configuration
 ```
 
-`make check` is the test target that .ci/run calls. Other targets are `make model` (the behavioural model, built with Verilator into build/model), `make trim` (the trim code at every corner), `make review` (the extra runs of the design review), `make layout-png`, `make plots` and `make pins` (the datasheet's plots and pin table), `make datasheet` (its tables, from finished runs), the margin records of doc/corners.rst (`make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`) and the long sweeps of doc/characterisation.rst (`make step`, `make two-tone-sweep`, `make compression`, `make gain-if`, `make band` and `make nf-band`).
+`make check` is the test target that .ci/run calls. Other targets are `make model` (the behavioural model, built with Verilator into build/model), `make trim` (the trim code and residual at every corner and crossing), `make paths` and `make rc` (the drawn core's resistive paths, and the shift of noise, supply current and gain that wire and gate resistance leave, outside CI), `make review` (the extra runs of the design review), `make layout-png`, `make plots` and `make pins` (the datasheet's plots and pin table), `make datasheet` (its tables, from finished runs), the margin records of doc/corners.rst (`make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`) and the long sweeps of doc/characterisation.rst (`make step`, `make two-tone-sweep`, `make compression`, `make gain-if`, `make band` and `make nf-band`).
 
 ## Testbenches
 
@@ -112,4 +115,4 @@ Every bench is a plain ngspice deck in benches/, around a common harness (benche
 
 ## Open items
 
-Every row of the specification is built. signoff/pending lists the design aims that the corners miss (gain and NF at the hot corners, the gain spread, the transistor IIP3 at ss_cold by 0.1 dB), which gate nothing. The NF stretch goal of 4 dB is missed at the hot corners, and the S11 stretch goal of -10 dB at ff with high passives. The bias block and the IF load are not drawn.
+Every row of the specification is built. signoff/pending lists what gates nothing and is still missed: the design aims at the corners (gain and NF at the hot corners, the gain spread, the transistor IIP3 at ss_cold), the NF stretch goal of 4 dB and the S11 stretch goal of -10 dB, the resistance budgets of the drawn core and the shift that make rc shows, the trim steps of 2.0 to 2.4 % that a binary array cannot hold, and CI's wall time. The bias block and the IF load are not drawn.
