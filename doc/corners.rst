@@ -13,6 +13,17 @@ and whether the core was the schematic or the extracted layout
 Where the margins stand
 -----------------------
 
+The core redrawn for its resistance (commit 3b0b765) keeps every row, with
+less margin: in the clean-clone CI run of 3b0b765 the gain at ff_hot is
+17.69 dB (2.0 dB of margin), the NF at ff_hot 5.34 dB (0.16 dB), S11
+-9.17 dB at ss_hot (1.2 dB), the transistor IIP3 -17.92 dBm at ss_cold
+(2.1 dB) and the largest of eight supply-current samples 2.44 mA at tt
+(0.06 mA). The both-end gate wiring adds capacitance at M1's gate and
+between the M3, M4 gates, which C', Cn and Csh were re-sized for (Design
+failures, section Layout). The table below and the sections after it
+record the first drawing. The crossings, the per-stage, headroom and
+mismatch runs and the long sweeps were not rerun on the redrawn core.
+
 ``signoff run signoff/rxfe.toml`` in .ci/run on a clean clone of commit
 49b24e2, with the extracted core in every bench (the bias block, the IF
 load and the coils stay schematic). The tool labels these rows "on the
