@@ -206,6 +206,18 @@ proc ringtap {name side {from 0} {to 0}} {
     tapstrip {*}$r
 }
 
+# both heads of dummy finger j tied on m1 to the outer strip k
+proc tie_dummy {name j k lo hi} {
+    global dev
+    foreach sd {b t} {
+        set yp [pady $name $sd]
+        rect m1 [expr {min([sx $name $k], [gx $name $j]) - $lo}] [expr {$yp - 0.115}] \
+            [expr {max([sx $name $k], [gx $name $j]) + $hi}] [expr {$yp + 0.115}]
+        rect m1 [expr {[sx $name $k] - 0.115}] [expr {min($yp, $dev($name,y))}] \
+            [expr {[sx $name $k] + 0.115}] [expr {max($yp, $dev($name,y))}]
+    }
+}
+
 # capacitor terminals: centre of the top plate, and the bottom-plate strip
 proc ctop {name} {
     global dev
@@ -663,15 +675,9 @@ foreach sg {-1 1} {
 wire m2 0.4 $xl [expr {$y34 - 6.0}] $xl [expr {$y34 + 5.0}]
 wire m2 0.4 $xr [expr {$y34 - 6.0}] $xr [expr {$y34 + 5.0}]
 
-# dummy fingers 0 and 57: both heads tied to the outer source strips
-foreach j {0 57} k {0 58} {
-    foreach sd {b t} {
-        set yp [pady xm34 $sd]
-        rect m1 [expr {min([sx xm34 $k], [gx xm34 $j]) - 0.145}] [expr {$yp - 0.115}] \
-            [expr {max([sx xm34 $k], [gx xm34 $j]) + 0.145}] [expr {$yp + 0.115}]
-        rect m1 [expr {[sx xm34 $k] - 0.115}] [expr {min($yp, $y34)}] [expr {[sx xm34 $k] + 0.115}] [expr {max($yp, $y34)}]
-    }
-}
+# dummy fingers 0 and 57 on the outer source strips
+tie_dummy xm34 0 0 0.145 0.145
+tie_dummy xm34 57 58 0.145 0.145
 
 # M3 and M4 share one deep n-well, its p-well tied to t1_c through the ring
 dnwell [expr {$xc - $rx34 - 3.2}] [expr {$y34 - 7.2}] [expr {$xc + $rx34 + 3.2}] [expr {$y34 + 7.2}]
@@ -861,15 +867,9 @@ via $xj56 [expr {$y56 - 1.5}] 2 3
 wire m3 0.5 1.0 [expr {$y56 - 1.5}] $xj56 [expr {$y56 - 1.5}]
 pin vb_p m3 0 [expr {$y56 - 1.75}] 1 [expr {$y56 - 1.25}]
 
-# dummy fingers 0 and 21 tied to the outer vdd strips at both heads
-foreach j {0 21} k {0 22} {
-    foreach sd {b t} {
-        set yp [pady xm56 $sd]
-        rect m1 [expr {min([sx xm56 $k], [gx xm56 $j]) - 0.115}] [expr {$yp - 0.115}] \
-            [expr {max([sx xm56 $k], [gx xm56 $j]) + 0.115}] [expr {$yp + 0.115}]
-        rect m1 [expr {[sx xm56 $k] - 0.115}] [expr {min($yp, $y56)}] [expr {[sx xm56 $k] + 0.115}] [expr {max($yp, $y56)}]
-    }
-}
+# dummy fingers 0 and 21 on the outer vdd strips
+tie_dummy xm56 0 0 0.115 0.115
+tie_dummy xm56 21 22 0.115 0.115
 ringtap xm56 l 1.0 1.0
 ringtap xm56 r 1.0 1.0
 cut1 [expr {$xc - $rx56}] $y56
@@ -925,15 +925,9 @@ foreach side {p n} sg {-1 1} {
             rect m2 [expr {$xn - 0.2}] [expr {$yb - 0.2}] [expr {[tcl::mathfunc::max {*}$gq(b)] + 0.16}] [expr {$yb + 0.2}]
         }
     }
-    # end dummies tied to the outer source strips at both heads
-    foreach j {0 17} k {0 18} {
-        foreach sd {b t} {
-            set yp [pady $d $sd]
-            rect m1 [expr {min([sx $d $k], [gx $d $j]) - 0.115}] [expr {$yp - 0.115}] \
-                [expr {max([sx $d $k], [gx $d $j]) + 0.155}] [expr {$yp + 0.115}]
-            rect m1 [expr {[sx $d $k] - 0.115}] [expr {min($yp, $yq)}] [expr {[sx $d $k] + 0.115}] [expr {max($yp, $yq)}]
-        }
-    }
+    # end dummies on the outer source strips
+    tie_dummy $d 0 0 0.115 0.155
+    tie_dummy $d 17 18 0.115 0.155
     set qx($side,o) $xo
     set qx($side,n) $xn
 
