@@ -695,3 +695,47 @@ record it (at tt): 4eca0fa with 2.33 to 1.62 % and a 2.59 % MSB step,
 frequency steps need a thermometer-coded array with units graded over the
 code range, which is a new decoder in the core and is left for a later
 review.
+
+``make rc`` on the redrawn core ran at tt and ff_hot with the CI run of
+3b0b765 sharing the machine. Its .noise part, on the drawing of 3b0b765
+with the gates table of that drawing, gives the noise figure below
+against the capacitance-only figures of the CI run of 3b0b765 (extracted
+both):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Capacitance only
+     - With wire and gate resistance
+     - Shift
+     - Budget
+   * - NF of LNA and transconductor
+     - tt
+     - 4.13 dB
+     - 4.84 dB
+     - +0.71 dB
+     - 0.2 dB
+   * - NF of LNA and transconductor
+     - ff_hot
+     - 5.34 dB
+     - 6.32 dB
+     - +0.98 dB
+     - 0.2 dB
+
+The first drawing's shifts were +3.16 and +3.76 dB. The gain and supply
+current of the redrawn core with resistance were not obtained: its cg runs
+passed the 60-minute limit that benches/rc.toml then set (now 120 minutes)
+while CI shared the machine, and the rerun did not finish in the time
+available. The NF shift stays over its budget and in signoff/pending.
+
+Shorting the extracted resistors of one net at a time in the .noise run of
+e028f05 (an earlier drawing with the same devices, tt, a scratch copy of
+the make rc netlist) split its +0.97 dB: the g1 wiring 0.39 dB, the T1
+side (t1_a, t1_b) 0.18 dB, m1_s 0.12 dB, the M3, M4 gates 0.10 dB, vdd and
+the quad sources 0.08 dB, vss 0.08 dB and X 0.04 dB. The in-finger gate
+resistance of M1 alone was 0.05 dB. The g1 feed was then rebuilt with a
+wide via field and met3 straps (aae1a80), which took 0.27 dB off the
+shift at tt. What is left is spread over many nets, and part of it is the
+devices' own diffusion contacts.
