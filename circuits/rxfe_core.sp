@@ -8,7 +8,7 @@
 xcin1 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcin2 g1 lna_in sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xcgs g1 m1_s sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4                $ C', sets input Q near 1.4 with LG of 8 nH
-xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05               $ Cn, equal to Cgd of M1 at the operating point
+xcn g1 t1_b sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05               $ Cn, Cgd of M1 plus its drawn gate-drain wiring
 xrg1 rep_m g1 vss sky130_fd_pr__res_high_po w=0.35 l=40          $ 39.8 kohm, gate bias noise well below 50 ohm source
 
 * M1, 1.4 mA: lvt and 280 um keep VGS low enough for the stack at 1.62 V.
@@ -21,7 +21,7 @@ xm1 t1_a g1 m1_s vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.15 nf=70
 xct1 t1_a t1_b sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0        $ fixed part, plates over 10 um keep the edge term small
 xcint_a g3 t1_a sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5         $ Cint, divider ratio about 1/3 with Csh
 xcint_b g4 t1_b sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5              $ Csh, about four times the gate capacitance of M3
+xcsh_a g3 t1_c sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5              $ Csh, near four times the gate capacitance of M3
 xcsh_b g4 t1_c sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 
 * TRIM ARRAY
@@ -62,7 +62,7 @@ xmpd_m rep_m pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15          $ power-down
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * T2 LOAD AND COUPLING
-xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3                $ tunes T2 to 2.44 GHz with the drain and Cc loads, +0.6 % at tt
+xct2 t2_a t2_b sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3                $ tunes T2 to 2.44 GHz with the drain and Cc loads, +0.4 % at tt
 xcc_p qs_p t2_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ Cc, 1.8 pF, 36 ohm at 2.44 GHz, bottom on T2
 xcc_n qs_n t2_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -74,8 +74,8 @@ xm6 qs_n vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10
 
 * SWITCHING QUAD
 * Wide devices so the on switch presents about 200 ohm to Cc and takes most
-* of the RF current from T2. Gate 16.5 ohm a device: 8 fingers of 5 um at
-* 0.35 um, contacted at both ends, 7.2 ohm of poly and 9.4 ohm of contacts.
+* of the RF current from T2. Gate 16.7 ohm a device: 8 fingers of 5 um at
+* 0.35 um, contacted at both ends, 7.2 ohm of poly and 9.5 ohm of contacts.
 xm7 if_p gq_p qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
 + ad=5.8 as=6.96 pd=44.64 ps=53.56
 xm8 if_n gq_n qs_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
