@@ -177,10 +177,12 @@ def tone_phasor(t, y, freq, start, stop, points=65536):
     return complex(2 * bin_value / points * np.exp(-2j * np.pi * freq * start))
 
 
-def settle_time(t, y, t_edge, band=0.02, final_window=None):
+def settle_time(t, y, t_edge, band=0.02, final_window=None, final=None):
     """Time from t_edge to the last exit of y from final*(1 +- band).
 
-    final_window defaults to the last tenth of the record after t_edge.
+    final_window defaults to the last tenth of the record after t_edge, and
+    final to the mean of y over that window. A final given from elsewhere
+    (another run) must still hold y inside its band over the whole window.
     """
     t, y = _trace(t, y)
     t_edge = _scalar(t_edge, "t_edge")
@@ -196,7 +198,9 @@ def settle_time(t, y, t_edge, band=0.02, final_window=None):
         raise MeasureError(f"final window {final_window:g} s does not fit after the edge")
 
     final_start = t[-1] - final_window
-    final = mean_over(t, y, final_start, t[-1])
+    if final is None:
+        final = mean_over(t, y, final_start, t[-1])
+    final = _scalar(final, "final")
     if final == 0:
         raise MeasureError("final value is zero, so a relative band is undefined")
     half_width = abs(final) * band

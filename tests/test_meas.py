@@ -405,6 +405,20 @@ def test_settle_zero_final(step_time):
         settle_time(step_time, y, EDGE)
 
 
+def test_settle_given_final(step_time):
+    # band around 1.01 rather than the record's own 1.0, so 1 - 0.98 * 1.01 is left
+    y = first_order_step(step_time, EDGE, 0.0, 1.0, TAU)
+    assert settle_time(step_time, y, EDGE, final=1.01) == pytest.approx(
+        -TAU * math.log(1 - 0.98 * 1.01), rel=0.01)
+
+
+@pytest.mark.parametrize("final", [0.5, 1.03, -1.0, float("nan")])
+def test_settle_given_final_missed(step_time, final):
+    y = first_order_step(step_time, EDGE, 0.0, 1.0, TAU)
+    with pytest.raises(MeasureError):
+        settle_time(step_time, y, EDGE, final=final)
+
+
 # NOISE_FIGURE_DB
 
 def test_noise_figure_3db():
