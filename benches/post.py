@@ -119,8 +119,13 @@ def enable(folder):
                               final_window=FINAL_WINDOW)
     gate_final = meas.mean_over(time, gate, time[-1] - FINAL_WINDOW, time[-1])
     gate_error = np.interp(ENABLE_EDGE + GATE_CHECK, time, gate) - gate_final
+
+    # A stack that never started settles fastest of all, so its final current is
+    # reported for a row of its own.
+    final = meas.mean_over(time, current, time[-1] - FINAL_WINDOW, time[-1])
     emit("settle_us", settle * 1e6)
     emit("m1_gate_error_mv", gate_error * 1e3)
+    emit("final_ma", final * 1e3)
 
 
 # NOISE

@@ -306,7 +306,8 @@ def test_enable_settling_and_gate(tmp_path):
     assert settle == pytest.approx(tau * math.log(50), rel=0.01)
     assert gate_error == pytest.approx(-20.0e-3, rel=0.02)
     assert values == {"settle_us": pytest.approx(settle * 1e6, rel=1e-4),
-                      "m1_gate_error_mv": pytest.approx(gate_error * 1e3, rel=1e-3)}
+                      "m1_gate_error_mv": pytest.approx(gate_error * 1e3, rel=1e-3),
+                      "final_ma": pytest.approx(final * 1e3, rel=1e-4)}
 
 
 def test_enable_falling_current(tmp_path):
@@ -320,6 +321,38 @@ def test_enable_falling_current(tmp_path):
     final = final_mean(before, after, tau)
     settle = tau * math.log((before - after) / (1.02 * final - after))
     assert values["settle_us"] == pytest.approx(settle * 1e6, rel=1e-4)
+
+
+def test_enable_final_current(tmp_path):
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, 0.9e-6, 1.37e-3, 0.2e-6),
+                 first_order(ENABLE_TIME, 0.0, 0.62, 0.35e-6))
+    values = figures(run_post(tmp_path, "enable"))
+    assert values["final_ma"] == pytest.approx(1.37, rel=1e-4)
+
+
+def test_enable_stack_never_started(tmp_path):
+    # Settled at once, but at the power-down current, so final_ma fails its 1.2 mA row.
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, 0.9e-6, 1.1e-6, 0.05e-6),
+                 np.full(ENABLE_TIME.size, 0.0))
+    values = figures(run_post(tmp_path, "enable"))
+    assert values["settle_us"] < 0.2
+    assert values["final_ma"] == pytest.approx(1.1e-3, rel=1e-3)
+
+
+def test_enable_missing(tmp_path):
+    assert "supply" in failed(run_post(tmp_path, "enable"))
+
+
+def test_enable_garbled(tmp_path):
+    write_record(tmp_path / "supply", ENABLE_TIME,
+                 first_order(ENABLE_TIME, 0.9e-6, 1.85e-3, 0.28e-6),
+                 first_order(ENABLE_TIME, 0.0, 0.62, 0.35e-6))
+    lines = (tmp_path / "supply").read_text().splitlines()
+    lines[-3] = lines[-3].replace("e-0", "nan", 1)
+    (tmp_path / "supply").write_text("\n".join(lines) + "\n")
+    assert "supply" in failed(run_post(tmp_path, "enable"))
 
 
 def test_enable_not_settled(tmp_path):
