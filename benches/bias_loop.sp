@@ -1,5 +1,5 @@
 rxfe_bias vb_r regulation loop: loop gain, supply ramp and enable
-.param acv=1 aci=0 supply_start=1 pd_start=0 pd_time=1u
+.param acv=1 aci=0 supply_start=1 ramp_time=10u pd_start=0 pd_time=1u
 .include $ROOT/circuits/rxfe_bias.sp
 
 * CORE LOAD
@@ -36,7 +36,7 @@ xref_out out ref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 * SUPPLY AND POWER-DOWN
 * Ammeters on the cell's vdd and iref pins only, as in the harness; the loads
 * and the mirror draw from vdd ahead of them.
-vsupply vdd 0 pwl(0 {supply_start*vdd} 10u {vdd})
+vsupply vdd 0 pwl(0 {supply_start*vdd} {ramp_time} {vdd})
 vmeas_vdd vdd vdd_pin 0
 vpd pd 0 pwl(0 {pd_start*vdd} {pd_time} {pd_start*vdd} {pd_time+1n} 0)
 
@@ -153,13 +153,22 @@ let voltage_ratio = ac1.voltage_ratio
 let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
 wrdata loop_gain loop
 
-* SUPPLY RAMP
+* FAST SUPPLY RAMP
+* Each ramp record runs 20 us past the end of its ramp, so a start-up time
+* that fails the 10 us limit is still measured rather than cut off.
 alterparam aci=0
 alterparam supply_start=0
 reset
 tran 5n 30u 0 5n
 let isupply = i(vmeas_vdd) + i(vmeas_iref)
 wrdata ramp i(vmeas_irep) isupply
+
+* SLOW SUPPLY RAMP
+alterparam ramp_time=1m
+reset
+tran 1u 1.02m 0 0.5u
+let isupply = i(vmeas_vdd) + i(vmeas_iref)
+wrdata ramp_slow i(vmeas_irep) isupply
 
 * ENABLE
 alterparam supply_start=1

@@ -174,10 +174,11 @@ OPEN_COPY = "rxfe_bias_open"
 GATE_PORT = "vb_r_gate"
 LOOP_CHECK = 1e3  # Hz
 SETTLE_BAND = 0.02
-RAMP_START = 0.0
+RAMPS = (("fast", "ramp", 10e-6), ("slow", "ramp_slow", 1e-3))  # name, record, ramp end
 RAMP_FINAL_WINDOW = 5e-6
 PD_EDGE = 1e-6
 PD_FINAL_WINDOW = 1e-6
+IREP_FLOOR = 10e-6  # A, the bench's iref
 
 
 def subckt_lines(path, name):
@@ -258,27 +259,40 @@ def bias_loop(folder):
     phase_margin, unity = meas.phase_margin(frequency, loop)
     gain_margin, _ = meas.gain_margin(frequency, loop)
 
-    # start-up
-    time, irep = irep_record(folder, "ramp")
-    ramp_settle = meas.settle_time(time, irep, RAMP_START, band=SETTLE_BAND,
-                                   final_window=RAMP_FINAL_WINDOW)
-    ramp_final = meas.mean_over(time, irep, time[-1] - RAMP_FINAL_WINDOW, time[-1])
+    # enable from pd
     time, irep = irep_record(folder, "enable")
     enable_settle = meas.settle_time(time, irep, PD_EDGE, band=SETTLE_BAND,
                                      final_window=PD_FINAL_WINDOW)
     enable_final = meas.mean_over(time, irep, time[-1] - PD_FINAL_WINDOW, time[-1])
 
-    # A ramp that ends in another state has not started up, however fast it settled.
-    if abs(ramp_final - enable_final) > SETTLE_BAND * abs(enable_final):
+    # A block that is off in the enable run as well would let a dead ramp match
+    # it, so the enable run must carry more than iref on irep.
+    if enable_final < IREP_FLOOR:
         raise meas.MeasureError(
-            f"the supply ramp ends at {ramp_final * 1e6:.1f} uA of irep, the enable run at"
-            f" {enable_final * 1e6:.1f} uA")
+            f"irep is {enable_final * 1e6:.3g} uA after enable, so the block did not start")
+
+    # start-up after each supply ramp
+    # A ramp that ends away from the enable run's irep, or is still outside its
+    # band in the last window, has not started. Both fail the run rather than
+    # print a time, because no time after the ramp would be true.
+    startup = {}
+    for name, record, ramp_end in RAMPS:
+        time, irep = irep_record(folder, record)
+        ramp_final = meas.mean_over(time, irep, time[-1] - RAMP_FINAL_WINDOW, time[-1])
+        if abs(ramp_final - enable_final) > SETTLE_BAND * enable_final:
+            raise meas.MeasureError(
+                f"the {name} supply ramp ends at {ramp_final * 1e6:.1f} uA of irep, the"
+                f" enable run at {enable_final * 1e6:.1f} uA")
+        startup[name] = meas.settle_time(time, irep, ramp_end, band=SETTLE_BAND,
+                                         final_window=RAMP_FINAL_WINDOW, final=enable_final)
 
     emit("pm_deg", phase_margin)
     emit("gm_db", gain_margin)
     emit("unity_mhz", unity / 1e6)
     emit("gain_1k_db", gain_1k)
-    emit("ramp_settle_us", ramp_settle * 1e6)
+    emit("startup_fast_us", startup["fast"] * 1e6)
+    emit("startup_slow_us", startup["slow"] * 1e6)
+    emit("startup_us", max(startup.values()) * 1e6)
     emit("enable_settle_us", enable_settle * 1e6)
     emit("irep_ua", enable_final * 1e6)
 

@@ -489,9 +489,18 @@ LOOP_SWEEP = np.logspace(3, 9, 241)  # the deck's sweep, 40 points a decade
 LOOP_GAIN = 1800.0
 LOOP_DOMINANT = 10e3  # Hz
 LOOP_SECOND = 100e6  # Hz, two poles
-RAMP_TIME = np.linspace(0, 30e-6, 6001)
 PD_TIME = np.linspace(0, 6e-6, 6001)
 IREP = 200e-6
+
+# the deck's two supply ramps, each recorded 20 us past its end
+FAST_END = 10e-6
+SLOW_END = 1e-3
+FAST_TIME = np.linspace(0, 30e-6, 6001)
+SLOW_TIME = np.concatenate((np.linspace(0, 0.99e-3, 991),
+                            np.linspace(0.99e-3, 1.02e-3, 6001)[1:]))
+START_TAU = 1e-6
+FAST_STARTUP = 2.5e-6
+SLOW_STARTUP = 4e-6
 
 
 def vb_r_loop(freq, sign=1.0):
@@ -536,12 +545,22 @@ def rising_settle(time, edge, tau, window, final=IREP):
     return -tau * math.log(1 - 0.98 * mean / final), mean
 
 
-def write_bias_loop(folder, loop=None, ramp_tau=2e-6, ramp_final=IREP, enable_tau=50e-9):
+def starting(time, ramp_end, startup, final=IREP):
+    """irep that enters 2 % below IREP startup after the ramp end, when final is IREP."""
+    return rising(time, ramp_end + startup - START_TAU * math.log(50), START_TAU, final)
+
+
+def write_bias_loop(folder, loop=None, fast=None, slow=None, enable=None):
+    if fast is None:
+        fast = starting(FAST_TIME, FAST_END, FAST_STARTUP)
+    if slow is None:
+        slow = starting(SLOW_TIME, SLOW_END, SLOW_STARTUP)
+    if enable is None:
+        enable = rising(PD_TIME, 1e-6, 50e-9)
     write_sweep(folder / "loop_gain", LOOP_SWEEP, vb_r_loop(LOOP_SWEEP) if loop is None else loop)
-    write_record(folder / "ramp", RAMP_TIME, rising(RAMP_TIME, 0.0, ramp_tau, ramp_final),
-                 1.1e-3 * RAMP_TIME / RAMP_TIME[-1])
-    write_record(folder / "enable", PD_TIME, rising(PD_TIME, 1e-6, enable_tau),
-                 np.full(PD_TIME.size, 1.1e-3))
+    write_record(folder / "ramp", FAST_TIME, fast, 1.1e-3 * FAST_TIME / FAST_TIME[-1])
+    write_record(folder / "ramp_slow", SLOW_TIME, slow, 1.1e-3 * SLOW_TIME / SLOW_TIME[-1])
+    write_record(folder / "enable", PD_TIME, enable, np.full(PD_TIME.size, 1.1e-3))
     (folder / "cells.spice").write_text((ROOT / "circuits" / "rxfe_bias.sp").read_text())
     (folder / "run.sp").write_text((ROOT / "benches" / "bias_loop.sp").read_text())
 
@@ -550,18 +569,79 @@ def test_bias_loop_figures(tmp_path):
     write_bias_loop(tmp_path)
     values = figures(run_post(tmp_path, "bias_loop"))
     expected = vb_r_loop_figures()
-    ramp_settle, _ = rising_settle(RAMP_TIME, 0.0, 2e-6, 5e-6)
     enable_settle, enable_final = rising_settle(PD_TIME, 1e-6, 50e-9, 1e-6)
     assert expected["pm_deg"] == pytest.approx(70.2, abs=0.1)
     assert expected["gm_db"] == pytest.approx(20.9, abs=0.1)
-    assert ramp_settle == pytest.approx(2e-6 * math.log(50), rel=1e-3)
     assert values == {"pm_deg": pytest.approx(expected["pm_deg"], abs=0.3),
                       "gm_db": pytest.approx(expected["gm_db"], abs=0.1),
                       "unity_mhz": pytest.approx(expected["unity_mhz"], rel=0.01),
                       "gain_1k_db": pytest.approx(expected["gain_1k_db"], abs=0.01),
-                      "ramp_settle_us": pytest.approx(ramp_settle * 1e6, rel=1e-3),
+                      "startup_fast_us": pytest.approx(2.5, rel=1e-3),
+                      "startup_slow_us": pytest.approx(4.0, rel=1e-3),
+                      "startup_us": pytest.approx(4.0, rel=1e-3),
                       "enable_settle_us": pytest.approx(enable_settle * 1e6, rel=1e-3),
                       "irep_ua": pytest.approx(enable_final * 1e6, rel=1e-6)}
+
+
+@pytest.mark.parametrize("fast_startup, slow_startup", [(3e-6, 7e-6), (7e-6, 3e-6)])
+def test_bias_loop_later_ramp(tmp_path, fast_startup, slow_startup):
+    write_bias_loop(tmp_path, fast=starting(FAST_TIME, FAST_END, fast_startup),
+                    slow=starting(SLOW_TIME, SLOW_END, slow_startup))
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values["startup_fast_us"] == pytest.approx(fast_startup * 1e6, rel=1e-3)
+    assert values["startup_slow_us"] == pytest.approx(slow_startup * 1e6, rel=1e-3)
+    assert values["startup_us"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_bias_loop_started_before_ramp_end(tmp_path):
+    write_bias_loop(tmp_path, fast=starting(FAST_TIME, FAST_END, -2e-6),
+                    slow=starting(SLOW_TIME, SLOW_END, -100e-6))
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values["startup_fast_us"] == 0
+    assert values["startup_slow_us"] == 0
+    assert values["startup_us"] == 0
+
+
+def test_bias_loop_startup_past_limit(tmp_path):
+    # 12 us still fits before the last 5 us of the record, so it is printed as measured.
+    write_bias_loop(tmp_path, fast=starting(FAST_TIME, FAST_END, 12e-6))
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values["startup_fast_us"] == pytest.approx(12.0, rel=1e-3)
+    assert values["startup_us"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_bias_loop_startup_from_enable_value(tmp_path):
+    # The ramp settles 1 % above the enable run and enters that run's band
+    # 0.396 us before its own.
+    write_bias_loop(tmp_path, fast=starting(FAST_TIME, FAST_END, 1e-6, final=1.01 * IREP))
+    values = figures(run_post(tmp_path, "bias_loop"))
+    early = START_TAU * (math.log(50) + math.log(1 - 0.98 / 1.01))
+    assert early == pytest.approx(0.396e-6, abs=1e-9)
+    assert values["startup_fast_us"] == pytest.approx((1e-6 - early) * 1e6, rel=1e-3)
+
+
+def test_bias_loop_startup_from_above(tmp_path):
+    # irep overshoots by half at the ramp end and falls back into the band.
+    elapsed = np.clip(SLOW_TIME - SLOW_END, 0, None)
+    overshoot = IREP * (1 + 0.5 * np.exp(-elapsed / START_TAU))
+    write_bias_loop(tmp_path, slow=overshoot)
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values["startup_slow_us"] == pytest.approx(START_TAU * math.log(25) * 1e6, rel=1e-3)
+    assert values["startup_us"] == pytest.approx(START_TAU * math.log(25) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("record", ["fast", "slow"])
+def test_bias_loop_dead_start(tmp_path, record):
+    time = FAST_TIME if record == "fast" else SLOW_TIME
+    leakage = 50e-9 + 5e-9 * np.sin(2 * np.pi * time / 3e-6)
+    write_bias_loop(tmp_path, **{record: leakage})
+    assert f"{record} supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_dead_in_every_run(tmp_path):
+    write_bias_loop(tmp_path, fast=np.full(FAST_TIME.size, 50e-9),
+                    slow=np.full(SLOW_TIME.size, 50e-9), enable=np.full(PD_TIME.size, 50e-9))
+    assert "did not start" in failed(run_post(tmp_path, "bias_loop"))
 
 
 def test_bias_loop_positive_feedback(tmp_path):
@@ -574,18 +654,23 @@ def test_bias_loop_phase_short_of_minus_180(tmp_path):
     assert "-180 degrees" in failed(run_post(tmp_path, "bias_loop"))
 
 
-@pytest.mark.parametrize("ramp_final", [0.5 * IREP, 1.05 * IREP])
-def test_bias_loop_ramp_ends_elsewhere(tmp_path, ramp_final):
-    write_bias_loop(tmp_path, ramp_final=ramp_final)
-    assert "supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
+@pytest.mark.parametrize("record", ["fast", "slow"])
+@pytest.mark.parametrize("final", [0.5 * IREP, 1.05 * IREP])
+def test_bias_loop_ramp_ends_elsewhere(tmp_path, record, final):
+    time, end = (FAST_TIME, FAST_END) if record == "fast" else (SLOW_TIME, SLOW_END)
+    write_bias_loop(tmp_path, **{record: starting(time, end, 1e-6, final=final)})
+    assert f"{record} supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
 
 
 def test_bias_loop_ramp_not_settled(tmp_path):
-    write_bias_loop(tmp_path, ramp_tau=20e-6)
+    # irep rings 5 % about the enable value to the end of the record
+    ringing = IREP * (1 + 0.05 * np.sin(2 * np.pi * FAST_TIME / 1.3e-6))
+    write_bias_loop(tmp_path, fast=ringing)
     assert "not settled" in failed(run_post(tmp_path, "bias_loop"))
 
 
-@pytest.mark.parametrize("name", ["loop_gain", "ramp", "enable", "cells.spice", "run.sp"])
+@pytest.mark.parametrize("name", ["loop_gain", "ramp", "ramp_slow", "enable", "cells.spice",
+                                  "run.sp"])
 def test_bias_loop_missing(tmp_path, name):
     write_bias_loop(tmp_path)
     (tmp_path / name).unlink()
@@ -598,10 +683,27 @@ def test_bias_loop_garbled_record(tmp_path):
     failed(run_post(tmp_path, "bias_loop"))
 
 
+def test_bias_loop_garbled_slow_ramp(tmp_path):
+    write_bias_loop(tmp_path)
+    lines = (tmp_path / "ramp_slow").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-0", "x-0", 1)
+    (tmp_path / "ramp_slow").write_text("\n".join(lines) + "\n")
+    assert "ramp_slow" in failed(run_post(tmp_path, "bias_loop"))
+
+
+def test_bias_loop_slow_ramp_cut_short(tmp_path):
+    # a run that stopped at the ramp end leaves no window after it
+    inside = SLOW_TIME <= SLOW_END
+    slow = starting(SLOW_TIME, SLOW_END, -100e-6)
+    write_bias_loop(tmp_path)
+    write_record(tmp_path / "ramp_slow", SLOW_TIME[inside], slow[inside], slow[inside])
+    failed(run_post(tmp_path, "bias_loop"))
+
+
 def test_bias_loop_time_columns_differ(tmp_path):
     write_bias_loop(tmp_path)
-    current = rising(RAMP_TIME, 0.0, 2e-6)
-    write_wrdata(tmp_path / "ramp", [RAMP_TIME, current, RAMP_TIME * 1.001, current])
+    current = starting(FAST_TIME, FAST_END, FAST_STARTUP)
+    write_wrdata(tmp_path / "ramp", [FAST_TIME, current, FAST_TIME * 1.001, current])
     assert "time columns" in failed(run_post(tmp_path, "bias_loop"))
 
 
