@@ -179,6 +179,7 @@ RAMP_FINAL_WINDOW = 5e-6
 PD_EDGE = 1e-6
 PD_FINAL_WINDOW = 1e-6
 IREP_FLOOR = 10e-6  # A, the bench's iref
+TREF_LIVE = 20e-3  # V across xtres; 64 to 97 mV running, near zero in the zero-current state
 
 
 def subckt_lines(path, name):
@@ -240,10 +241,11 @@ def check_open_copy(folder):
 
 
 def irep_record(folder, name):
-    data = meas.read_wrdata(os.path.join(folder, name), 4)
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise meas.MeasureError(f"{name}: the two time columns differ")
-    return data[:, 0], data[:, 1]
+    """Time, irep and the drop across the temperature reference's resistor."""
+    data = meas.read_wrdata(os.path.join(folder, name), 6)
+    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
+        raise meas.MeasureError(f"{name}: the time columns differ")
+    return data[:, 0], data[:, 1], data[:, 5]
 
 
 def bias_loop(folder):
@@ -260,31 +262,39 @@ def bias_loop(folder):
     gain_margin, _ = meas.gain_margin(frequency, loop)
 
     # enable from pd
-    time, irep = irep_record(folder, "enable")
+    time, irep, tref = irep_record(folder, "enable")
     enable_settle = meas.settle_time(time, irep, PD_EDGE, band=SETTLE_BAND,
                                      final_window=PD_FINAL_WINDOW)
     enable_final = meas.mean_over(time, irep, time[-1] - PD_FINAL_WINDOW, time[-1])
+    enable_tref = meas.mean_over(time, tref, time[-1] - PD_FINAL_WINDOW, time[-1])
 
-    # A block that is off in the enable run as well would let a dead ramp match
-    # it, so the enable run must carry more than iref on irep.
-    if enable_final < IREP_FLOOR:
-        raise meas.MeasureError(
-            f"irep is {enable_final * 1e6:.3g} uA after enable, so the block did not start")
+    # The fixed share of irep runs on with the temperature reference stuck at
+    # zero, so a run has started only when the reference has too. A dead
+    # enable run leaves no value to start towards.
+    enable_started = enable_final >= IREP_FLOOR and enable_tref >= TREF_LIVE
+    if not enable_started:
+        print(f"note: the enable run ends at {enable_final * 1e6:.3g} uA of irep and"
+              f" {enable_tref * 1e3:.3g} mV on the reference, so neither ramp can start",
+              file=sys.stderr)
 
     # start-up after each supply ramp
-    # A ramp that ends away from the enable run's irep, or is still outside its
-    # band in the last window, has not started. Both fail the run rather than
-    # print a time, because no time after the ramp would be true.
+    # A ramp that never reaches the enable run's state reports its whole
+    # record after the ramp end, 20 us, which fails the 10 us row.
     startup = {}
     for name, record, ramp_end in RAMPS:
-        time, irep = irep_record(folder, record)
+        time, irep, tref = irep_record(folder, record)
         ramp_final = meas.mean_over(time, irep, time[-1] - RAMP_FINAL_WINDOW, time[-1])
-        if abs(ramp_final - enable_final) > SETTLE_BAND * enable_final:
-            raise meas.MeasureError(
-                f"the {name} supply ramp ends at {ramp_final * 1e6:.1f} uA of irep, the"
-                f" enable run at {enable_final * 1e6:.1f} uA")
-        startup[name] = meas.settle_time(time, irep, ramp_end, band=SETTLE_BAND,
-                                         final_window=RAMP_FINAL_WINDOW, final=enable_final)
+        ramp_tref = meas.mean_over(time, tref, time[-1] - RAMP_FINAL_WINDOW, time[-1])
+        started = (enable_started and ramp_tref >= TREF_LIVE
+                   and abs(ramp_final - enable_final) <= SETTLE_BAND * enable_final)
+        if started:
+            startup[name] = meas.settle_time(time, irep, ramp_end, band=SETTLE_BAND,
+                                             final_window=RAMP_FINAL_WINDOW, final=enable_final)
+        else:
+            print(f"note: the {name} supply ramp ends at {ramp_final * 1e6:.3g} uA of irep and"
+                  f" {ramp_tref * 1e3:.3g} mV on the reference, so it never started",
+                  file=sys.stderr)
+            startup[name] = time[-1] - ramp_end
 
     emit("pm_deg", phase_margin)
     emit("gm_db", gain_margin)

@@ -501,6 +501,7 @@ SLOW_TIME = np.concatenate((np.linspace(0, 0.99e-3, 991),
 START_TAU = 1e-6
 FAST_STARTUP = 2.5e-6
 SLOW_STARTUP = 4e-6
+TREF = 80e-3  # V across the temperature reference's resistor, running
 
 
 def vb_r_loop(freq, sign=1.0):
@@ -550,17 +551,21 @@ def starting(time, ramp_end, startup, final=IREP):
     return rising(time, ramp_end + startup - START_TAU * math.log(50), START_TAU, final)
 
 
-def write_bias_loop(folder, loop=None, fast=None, slow=None, enable=None):
+def write_bias_loop(folder, loop=None, fast=None, slow=None, enable=None, tref=None):
     if fast is None:
         fast = starting(FAST_TIME, FAST_END, FAST_STARTUP)
     if slow is None:
         slow = starting(SLOW_TIME, SLOW_END, SLOW_STARTUP)
     if enable is None:
         enable = rising(PD_TIME, 1e-6, 50e-9)
+    tref = {"fast": TREF, "slow": TREF, "enable": TREF, **(tref or {})}
     write_sweep(folder / "loop_gain", LOOP_SWEEP, vb_r_loop(LOOP_SWEEP) if loop is None else loop)
-    write_record(folder / "ramp", FAST_TIME, fast, 1.1e-3 * FAST_TIME / FAST_TIME[-1])
-    write_record(folder / "ramp_slow", SLOW_TIME, slow, 1.1e-3 * SLOW_TIME / SLOW_TIME[-1])
-    write_record(folder / "enable", PD_TIME, enable, np.full(PD_TIME.size, 1.1e-3))
+    write_record(folder / "ramp", FAST_TIME, fast, 1.1e-3 * FAST_TIME / FAST_TIME[-1],
+                 np.full(FAST_TIME.size, tref["fast"]))
+    write_record(folder / "ramp_slow", SLOW_TIME, slow, 1.1e-3 * SLOW_TIME / SLOW_TIME[-1],
+                 np.full(SLOW_TIME.size, tref["slow"]))
+    write_record(folder / "enable", PD_TIME, enable, np.full(PD_TIME.size, 1.1e-3),
+                 np.full(PD_TIME.size, tref["enable"]))
     (folder / "cells.spice").write_text((ROOT / "circuits" / "rxfe_bias.sp").read_text())
     (folder / "run.sp").write_text((ROOT / "benches" / "bias_loop.sp").read_text())
 
@@ -635,13 +640,47 @@ def test_bias_loop_dead_start(tmp_path, record):
     time = FAST_TIME if record == "fast" else SLOW_TIME
     leakage = 50e-9 + 5e-9 * np.sin(2 * np.pi * time / 3e-6)
     write_bias_loop(tmp_path, **{record: leakage})
-    assert f"{record} supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
+    run = run_post(tmp_path, "bias_loop")
+    values = figures(run)
+    assert f"{record} supply ramp ends" in run.stderr
+    assert values[f"startup_{record}_us"] == pytest.approx(20.0, rel=1e-6)
+    assert values["startup_us"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_bias_loop_dead_in_every_run(tmp_path):
     write_bias_loop(tmp_path, fast=np.full(FAST_TIME.size, 50e-9),
                     slow=np.full(SLOW_TIME.size, 50e-9), enable=np.full(PD_TIME.size, 50e-9))
-    assert "did not start" in failed(run_post(tmp_path, "bias_loop"))
+    run = run_post(tmp_path, "bias_loop")
+    values = figures(run)
+    assert "neither ramp can start" in run.stderr
+    assert values["startup_fast_us"] == pytest.approx(20.0, rel=1e-6)
+    assert values["startup_slow_us"] == pytest.approx(20.0, rel=1e-6)
+    assert values["startup_us"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_bias_loop_reference_dead_in_every_run(tmp_path):
+    # irep agrees in all three runs, carried by its fixed share alone
+    write_bias_loop(tmp_path, tref={"fast": 1e-3, "slow": 1e-3, "enable": 1e-3})
+    run = run_post(tmp_path, "bias_loop")
+    assert "neither ramp can start" in run.stderr
+    assert figures(run)["startup_us"] == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("record", ["fast", "slow"])
+def test_bias_loop_reference_dead_after_one_ramp(tmp_path, record):
+    other = "slow" if record == "fast" else "fast"
+    write_bias_loop(tmp_path, tref={record: 1e-3})
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values[f"startup_{record}_us"] == pytest.approx(20.0, rel=1e-6)
+    assert values[f"startup_{other}_us"] == pytest.approx(
+        (FAST_STARTUP if other == "fast" else SLOW_STARTUP) * 1e6, rel=1e-3)
+
+
+def test_bias_loop_reference_dead_after_enable(tmp_path):
+    write_bias_loop(tmp_path, tref={"enable": 1e-3})
+    values = figures(run_post(tmp_path, "bias_loop"))
+    assert values["startup_fast_us"] == pytest.approx(20.0, rel=1e-6)
+    assert values["startup_slow_us"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_bias_loop_positive_feedback(tmp_path):
@@ -659,7 +698,9 @@ def test_bias_loop_phase_short_of_minus_180(tmp_path):
 def test_bias_loop_ramp_ends_elsewhere(tmp_path, record, final):
     time, end = (FAST_TIME, FAST_END) if record == "fast" else (SLOW_TIME, SLOW_END)
     write_bias_loop(tmp_path, **{record: starting(time, end, 1e-6, final=final)})
-    assert f"{record} supply ramp ends" in failed(run_post(tmp_path, "bias_loop"))
+    run = run_post(tmp_path, "bias_loop")
+    assert f"{record} supply ramp ends" in run.stderr
+    assert figures(run)["startup_us"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_bias_loop_ramp_not_settled(tmp_path):
@@ -679,7 +720,8 @@ def test_bias_loop_missing(tmp_path, name):
 
 def test_bias_loop_garbled_record(tmp_path):
     write_bias_loop(tmp_path)
-    write_wrdata(tmp_path / "enable", [PD_TIME, rising(PD_TIME, 1e-6, 50e-9), PD_TIME])
+    write_wrdata(tmp_path / "enable", [PD_TIME, rising(PD_TIME, 1e-6, 50e-9), PD_TIME,
+                                       np.full(PD_TIME.size, 1.1e-3), PD_TIME])
     failed(run_post(tmp_path, "bias_loop"))
 
 
@@ -696,14 +738,16 @@ def test_bias_loop_slow_ramp_cut_short(tmp_path):
     inside = SLOW_TIME <= SLOW_END
     slow = starting(SLOW_TIME, SLOW_END, -100e-6)
     write_bias_loop(tmp_path)
-    write_record(tmp_path / "ramp_slow", SLOW_TIME[inside], slow[inside], slow[inside])
+    write_record(tmp_path / "ramp_slow", SLOW_TIME[inside], slow[inside], slow[inside],
+                 np.full(inside.sum(), TREF))
     failed(run_post(tmp_path, "bias_loop"))
 
 
 def test_bias_loop_time_columns_differ(tmp_path):
     write_bias_loop(tmp_path)
     current = starting(FAST_TIME, FAST_END, FAST_STARTUP)
-    write_wrdata(tmp_path / "ramp", [FAST_TIME, current, FAST_TIME * 1.001, current])
+    write_wrdata(tmp_path / "ramp", [FAST_TIME, current, FAST_TIME * 1.001, current, FAST_TIME,
+                                     np.full(FAST_TIME.size, TREF)])
     assert "time columns" in failed(run_post(tmp_path, "bias_loop"))
 
 
