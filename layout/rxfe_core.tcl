@@ -4,14 +4,6 @@ set ct2_size 5.3
 set m56_width 80
 set msb_size 5.5    ;# trim bit 2 units, lighter than 5.6 so the code 3 to 4 step matches its neighbours
 
-# MATCHING
-# done: M1r above M1 in the same 4 um fingers, between two dummy fingers on vss
-# done: M3 and M4 interdigitated in one row, ABBA repeated (14 units each), end dummies
-# done: quad as two common-centroid pairs (ABBAABBA), M7/M8 and M9/M10, end dummies
-# done: M5 and M6 interdigitated (ABBABAABBA), end dummies
-# done: trim units in one array with a ring of shorted dummies
-# done: Cint and Csh of both sides mirrored about the core axis
-
 drc off
 snap internal
 load rxfe_core -force
@@ -821,7 +813,7 @@ pin t2_a m5 0 157 1 163
 pin t2_b m5 [expr {$xe2 - 1}] 157 $xe2 163
 
 # QUAD CURRENT SOURCES M5, M6
-# Ten two-finger units, M5 (a, qs_p) and M6 (b, qs_n), on the vdd sources,
+# Ten two-finger units, M5 (a, qs_p) and M6 (b, qs_n) in ABBABAABBA order on the vdd sources,
 # between two dummy fingers whose terminals all sit on vdd. The source bar is
 # laid over on m3 and m4 and reaches an m5 strap to the vdd pin through five
 # via4 stacks.
