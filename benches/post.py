@@ -130,14 +130,18 @@ def enable(folder):
 
 # NOISE
 
-def noise(folder):
+def rf_noise_figure(folder):
+    """NF of the LNA and transconductor from rf_noise and rf_gain, in dB."""
     rf_noise = meas.read_wrdata(os.path.join(folder, "rf_noise"), 2)[0, 1]
     rf_gain = meas.read_wrdata(os.path.join(folder, "rf_gain"), 3)[0]
+    gain_sq = rf_gain[1] ** 2 + rf_gain[2] ** 2
+    return meas.noise_figure_db(rf_noise ** 2, gain_sq)
+
+
+def noise(folder):
+    nf_db = rf_noise_figure(folder)
     if_noise = meas.read_wrdata(os.path.join(folder, "if_noise"), 2)[0, 1]
     wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
-
-    gain_sq = rf_gain[1] ** 2 + rf_gain[2] ** 2
-    nf_db = meas.noise_figure_db(rf_noise ** 2, gain_sq)
 
     # The IF stage at 2 MHz (quad at the LO crossover, loads, sinks, CMFB) is
     # referred to the input through the conversion gain from the source EMF,
