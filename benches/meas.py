@@ -340,6 +340,105 @@ def dbm_to_amplitude(p_dbm, r=50.0):
     return _result(np.sqrt(2 * watts * r))
 
 
+# NOISE SOURCES
+
+SUMMARY_VECTORS = ("frequency", "inoise_spectrum", "onoise_spectrum")
+DEVICE_PREFIXES = ("onoise_", "onoise.")
+
+# ngspice ends a resistor's parts in _thermal and _1overf, but BSIM4's in .id,
+# .1overf and the like, so both separators mark a part.
+PART_SEPARATORS = "_."
+
+
+def read_noise_sources(path):
+    """Vectors of an ngspice noise1 plot written by print all, one point, by name."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line: {line.strip()!r}")
+        name, _, text = words
+        known = name in SUMMARY_VECTORS or (name.startswith(DEVICE_PREFIXES)
+                                            and len(name) > len(DEVICE_PREFIXES[0]))
+        if not known:
+            raise MeasureError(f"{path}:{number}: {name} is not a noise vector")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {name} = {text} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}:{number}: {name} = {text}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        values[name] = value
+
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    return values
+
+
+def noise_totals(values):
+    """Each device's own output density, by device name, without its parts.
+
+    A name is a part when another name followed by a separator begins it
+    (onoise_r1_thermal of onoise_r1, onoise.m1.id of onoise.m1).
+    """
+    names = [name for name in values if name not in SUMMARY_VECTORS]
+    known = set(names)
+    totals = {}
+    for name in names:
+        owners = [name[:index] for index in range(len(DEVICE_PREFIXES[0]), len(name))
+                  if name[index] in PART_SEPARATORS and name[:index] in known]
+        if owners:
+            owner = max(owners, key=len)
+            if values[name] > values[owner] * (1 + 1e-5):
+                raise MeasureError(f"{name} is larger than {owner}, so it cannot be its part")
+            continue
+        device = name[len(DEVICE_PREFIXES[0]):]
+        if device in totals:
+            raise MeasureError(f"device {device} is printed with both prefixes")
+        totals[device] = values[name]
+    if not totals:
+        raise MeasureError("no device noise")
+    return totals
+
+
+def noise_shares(values, tolerance=0.01):
+    """Device totals, largest first, as (name, V/sqrt(Hz), percent of the output noise power).
+
+    The totals must add up in power to onoise_spectrum within tolerance, or a
+    device is missing or a part was taken for one. Equal totals rank by name.
+    """
+    spectrum = values["onoise_spectrum"]
+    if spectrum <= 0:
+        raise MeasureError("onoise_spectrum is zero")
+    totals = noise_totals(values)
+    power = spectrum ** 2
+    summed = sum(density ** 2 for density in totals.values())
+    if abs(summed / power - 1) > tolerance:
+        raise MeasureError(f"the device totals give {summed / power:.2%} of the power "
+                           f"of onoise_spectrum, not 100 %")
+    ranked = sorted(totals.items(), key=lambda item: (-item[1], item[0]))
+    return [(name, density, 100 * density ** 2 / power) for name, density in ranked]
+
+
+def share_of(ranked, text):
+    """Summed percent of the devices whose name holds text."""
+    shares = [percent for name, _, percent in ranked if text in name]
+    if not shares:
+        raise MeasureError(f"no device name holds {text}")
+    return sum(shares)
+
+
 # INTERMODULATION
 
 def third_order_intercept(t, y, level_dbm, fundamental, product, start, stop, min_beats=4):

@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import (MeasureError, NoResonance, dbm_to_amplitude, mean_over, noise_figure_db, pick_code,
-                  read_wrdata, resonance, s11_db, settle_time, tone_amplitude, worst)
+from meas import (MeasureError, NoResonance, dbm_to_amplitude, mean_over, noise_figure_db,
+                  noise_shares, noise_totals, pick_code, read_noise_sources, read_wrdata,
+                  resonance, s11_db, settle_time, share_of, tone_amplitude, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 BOLTZMANN = 1.380649e-23
@@ -465,3 +466,150 @@ def test_dbm_to_amplitude():
 def test_dbm_bad_input(p_dbm, r):
     with pytest.raises(MeasureError):
         dbm_to_amplitude(p_dbm, r)
+
+
+# NOISE SOURCES
+
+KNOWN_SHARES = [
+    ("m.xdut.xfrontend.xcore.x12.msky130_fd_pr__nfet_01v8_lvt", 8e-9, 64.0),
+    ("r.xdut.xfrontend.xlg.r1", 5e-9, 25.0),
+    ("r.xdut.xfrontend.xbias.xtres.rbody", 3e-9, 9.0),
+    ("m.xdut.xfrontend.xbias.xtpb.msky130_fd_pr__pfet_01v8_lvt", 1e-9, 1.0),
+    ("r.xdut.xfrontend.xbias.xtres.rhead", 1e-9, 1.0),
+]
+
+
+def summary(path, devices, spectrum=None, extra=""):
+    """A noise1 print-out of resistors with their parts, the spectrum from the totals by default."""
+    if spectrum is None:
+        spectrum = math.sqrt(sum(value ** 2 for _, value in devices))
+    lines = ["frequency = 2.4420000000e+09"]
+    for name, value in devices:
+        lines += [f"onoise_{name} = {value:.10e}", f"onoise_{name}_1overf = 0.0000000000e+00",
+                  f"onoise_{name}_thermal = {value:.10e}"]
+    lines.append(f"onoise_spectrum = {spectrum:.10e}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_noise_sources_known_shares():
+    values = read_noise_sources(CASES / "noise_sources.txt")
+    assert values["frequency"] == 2.442e9
+    assert values["onoise_spectrum"] == 1e-8
+    ranked = noise_shares(values)
+    assert [name for name, _, _ in ranked] == [name for name, _, _ in KNOWN_SHARES]
+    for (_, density, percent), (_, expected_density, expected_percent) in zip(ranked,
+                                                                              KNOWN_SHARES):
+        assert density == pytest.approx(expected_density, rel=1e-9)
+        assert percent == pytest.approx(expected_percent, rel=1e-6)
+
+    # 40 without the square, 20 with a factor of 2
+    assert share_of(ranked, ".xtres.") == pytest.approx(10.0, rel=1e-6)
+    assert share_of(ranked, ".xbias.") == pytest.approx(11.0, rel=1e-6)
+
+
+def test_noise_parts_are_not_totals():
+    values = read_noise_sources(CASES / "noise_sources.txt")
+    totals = noise_totals(values)
+    assert sorted(totals) == sorted(name for name, _, _ in KNOWN_SHARES)
+    for part in ("_thermal", "_1overf", ".id", ".1overf", ".igb", ".rd", ".rs"):
+        assert not any(name.endswith(part) for name in totals)
+
+
+@pytest.mark.parametrize("devices", [
+    [("rb", 2e-9), ("ra", 2e-9), ("rc", 1e-9)],
+    [("rc", 1e-9), ("ra", 2e-9), ("rb", 2e-9)],
+])
+def test_noise_tie_ranks_by_name(tmp_path, devices):
+    ranked = noise_shares(read_noise_sources(summary(tmp_path / "sources", devices)))
+    assert [name for name, _, _ in ranked] == ["ra", "rb", "rc"]
+    assert [percent for _, _, percent in ranked] == pytest.approx([44.444444, 44.444444,
+                                                                   11.111111])
+
+
+@pytest.mark.parametrize("devices", [
+    [("rsmall", 1e-9), ("rmid", 2e-9), ("rlarge", 3e-9)],
+    [("rlarge", 3e-9), ("rmid", 2e-9), ("rsmall", 1e-9)],
+])
+def test_noise_ranks_largest_first(tmp_path, devices):
+    ranked = noise_shares(read_noise_sources(summary(tmp_path / "sources", devices)))
+    assert [name for name, _, _ in ranked] == ["rlarge", "rmid", "rsmall"]
+    assert [percent for _, _, percent in ranked] == pytest.approx([900 / 14, 400 / 14,
+                                                                   100 / 14])
+
+
+@pytest.mark.parametrize("scale", [0.991, 1.009])
+def test_noise_totals_within_tolerance(tmp_path, scale):
+    devices = [("r1", 3e-9), ("r2", 4e-9)]
+    path = summary(tmp_path / "sources", devices, spectrum=5e-9 * math.sqrt(scale))
+    ranked = noise_shares(read_noise_sources(path))
+    assert sum(percent for _, _, percent in ranked) == pytest.approx(100 / scale)
+
+
+@pytest.mark.parametrize("scale", [0.989, 1.011, 0.5, 2.0])
+def test_noise_totals_do_not_add_up(tmp_path, scale):
+    devices = [("r1", 3e-9), ("r2", 4e-9)]
+    path = summary(tmp_path / "sources", devices, spectrum=5e-9 * math.sqrt(scale))
+    values = read_noise_sources(path)
+    with pytest.raises(MeasureError, match="onoise_spectrum"):
+        noise_shares(values)
+
+
+def test_noise_part_larger_than_its_total(tmp_path):
+    path = summary(tmp_path / "sources", [("r1", 3e-9), ("r2", 4e-9)],
+                   extra="onoise_r1_flicker = 3.1e-09\n")
+    with pytest.raises(MeasureError, match="onoise_r1_flicker"):
+        noise_totals(read_noise_sources(path))
+
+
+def test_noise_share_needs_a_device(tmp_path):
+    ranked = noise_shares(read_noise_sources(summary(tmp_path / "sources", [("r1", 3e-9)])))
+    with pytest.raises(MeasureError, match=".xtres."):
+        share_of(ranked, ".xtres.")
+
+
+def test_noise_sources_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_noise_sources(tmp_path / "sources")
+
+
+@pytest.mark.parametrize("extra", [
+    "onoise_r3 = abc\n",
+    "onoise_r3 1e-9\n",
+    "onoise_r3 = 1e-9 V\n",
+    "onoise_r3 == 1e-9\n",
+    "onoise_r3 = nan\n",
+    "onoise_r3 = -1e-9\n",
+    "onoise_r1 = 3e-9\n",
+    "v(out) = 1e-9\n",
+    "onoise_ = 1e-9\n",
+    "Index   frequency   onoise_spectrum\n",
+    "onoise_r3 = 1,5e-9\n",
+])
+def test_noise_sources_garbled(tmp_path, extra):
+    path = summary(tmp_path / "sources", [("r1", 3e-9), ("r2", 4e-9)], extra=extra)
+    with pytest.raises(MeasureError):
+        read_noise_sources(path)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "frequency = 2.442e9\nonoise_r1 = 1e-9\n",
+    "onoise_spectrum = 1e-9\nonoise_r1 = 1e-9\n",
+])
+def test_noise_sources_incomplete(tmp_path, text):
+    path = tmp_path / "sources"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="no "):
+        read_noise_sources(path)
+
+
+@pytest.mark.parametrize("text", [
+    "frequency = 2.442e9\nonoise_spectrum = 1e-9\n",
+    "frequency = 2.442e9\nonoise_spectrum = 0\nonoise_r1 = 0\n",
+])
+def test_noise_shares_without_noise(tmp_path, text):
+    path = tmp_path / "sources"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        noise_shares(read_noise_sources(path))

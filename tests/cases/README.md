@@ -10,3 +10,4 @@ Every file here is written by the project itself.
 | plots/ | by hand, made-up values in the layout of the files under build/sweeps | tests/test_plots.py |
 | paths/ | by hand, in the layout of Magic's rc extraction | tests/test_paths.py |
 | gates/ | by hand: gates tables, a reduced schematic and two rc-extracted fingers | tests/test_gates.py, tests/test_rc.py |
+| noise_sources.txt | by hand, in the layout of ngspice's print all on the noise1 plot of a summary point | tests/test_meas.py, tests/test_conversion.py |
