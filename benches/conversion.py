@@ -2,6 +2,9 @@
 
 Usage: conversion.py RF_FREQ_HZ IF_FREQ_HZ [LEVEL_DBM]
        conversion.py noise      (noise figure at the trimmed code)
+       conversion.py noise_sources
+                                (the same NF, with every device's share of the
+                                 output noise in noise_sources.txt)
        conversion.py two_tone   (IIP3 from two tones at -45 dBm, 20 and 30 MHz IF)
 """
 
@@ -21,6 +24,8 @@ SOURCE_OHMS = 50.0
 TWO_TONE_RF = (2.462e9, 2.472e9)
 TWO_TONE_IF = (20e6, 10e6)                 # lower tone and 2 f1 - f2
 TWO_TONE_LEVEL_DBM = -45.0
+SOURCE_ROWS = 10
+REFERENCE_RESISTOR = ".xtres."             # xtres of rxfe_bias, with its rhead and rbody
 
 
 def subcircuits(path):
@@ -97,6 +102,51 @@ def noise(folder):
     return 0
 
 
+def sources_table(ranked, spectrum, frequency, rows=SOURCE_ROWS):
+    """The largest device totals and the sum of all of them, as text."""
+    shown = ranked[:rows]
+    width = max(len("device"), *(len(name) for name, _, _ in shown))
+    lines = [f"Output noise at {frequency / 1e9:.4g} GHz by device, quad sources, "
+             f"{len(shown)} largest of {len(ranked)}",
+             "",
+             f"{'rank':>4}  {'device':<{width}}  {'V/sqrt(Hz)':>11}  {'% of power':>10}"]
+    for rank, (name, density, percent) in enumerate(shown, start=1):
+        lines.append(f"{rank:>4}  {name:<{width}}  {density:>11.4e}  {percent:>10.3f}")
+
+    summed = math.sqrt(sum(density ** 2 for _, density, _ in ranked))
+    lines += ["",
+              f"sum of {len(ranked)} device totals  {summed:.4e} V/sqrt(Hz)  "
+              f"{sum(percent for _, _, percent in ranked):.3f} % of power",
+              f"onoise_spectrum  {spectrum:.4e} V/sqrt(Hz)"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_sources(folder):
+    table = os.path.join(folder, "noise_sources.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    code, _ = trim_search(folder)
+    simulate(folder, "noise_sources", deck_text("noise_sources.sp", {"code": code}),
+             ["noise_sources", "rf_noise", "rf_gain"])
+
+    values = meas.read_noise_sources(os.path.join(folder, "noise_sources"))
+    ranked = meas.noise_shares(values)
+    share = meas.share_of(ranked, REFERENCE_RESISTOR)
+    nf_db = post.rf_noise_figure(folder)
+
+    # rf_noise is written from the same plot, so a mismatch means stale files.
+    rf_noise = meas.read_wrdata(os.path.join(folder, "rf_noise"), 2)[0, 1]
+    if abs(rf_noise / values["onoise_spectrum"] - 1) > 1e-4:
+        raise meas.MeasureError("rf_noise and the onoise_spectrum of noise_sources differ")
+
+    with open(table, "w") as handle:
+        handle.write(sources_table(ranked, values["onoise_spectrum"], values["frequency"]))
+    post.emit("trim_code", code)
+    post.emit("nf_db", nf_db)
+    post.emit("xtres_share_pct", share)
+    return 0
+
+
 def conversion_gain(folder, code, rf_freq, if_freq, level=DEFAULT_LEVEL_DBM):
     """Gain in dB from the available power of one tone to the IF amplitude."""
     amplitude = meas.dbm_to_amplitude(level)
@@ -144,7 +194,7 @@ def two_tone(folder):
     return 0
 
 
-MODES = {"noise": noise, "two_tone": two_tone}
+MODES = {"noise": noise, "noise_sources": noise_sources, "two_tone": two_tone}
 
 
 def main(argv):

@@ -409,3 +409,119 @@ def test_noise_run_fails(tmp_path):
     result, run = run_conversion(tmp_path, ["noise"], body=body)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+# NOISE SOURCES AT THE TRIMMED CODE
+
+# Copies a canned noise1 print-out, and writes the spectrum and a gain of 12 for
+# the noise figure. Any other code than the best one doubles the noise power.
+FAKE_SOURCES = """
+TANKS = {tanks!r}
+BEST_CODE = {best_code}
+SOURCES = {sources!r}
+SPECTRUM = {spectrum!r}
+
+if name == "trim":
+    for each in os.listdir(TANKS):
+        shutil.copy(os.path.join(TANKS, each), each)
+elif name == "noise_sources":
+    shutil.copy(SOURCES, "noise_sources")
+    scale = 1.0 if int(params["code"]) == BEST_CODE else math.sqrt(2)
+    with open("rf_noise", "w") as handle:
+        handle.write(f"2.442e9 {{SPECTRUM * scale: .8e}}\\n")
+    with open("rf_gain", "w") as handle:
+        handle.write("2.442e9 12.0 0.0\\n")
+"""
+
+CASE_SOURCES = ROOT / "tests" / "cases" / "noise_sources.txt"
+
+
+def sources_body(tmp_path, sources=CASE_SOURCES, spectrum=1e-8, best_code=3):
+    return FAKE_SOURCES.format(tanks=str(tmp_path / "tanks"), best_code=best_code,
+                               sources=str(sources), spectrum=spectrum)
+
+
+def many_sources(path, count=12):
+    """count resistors at 1 to count nV/sqrt(Hz), each with its parts."""
+    lines = ["frequency = 2.4420000000e+09"]
+    for index in range(1, count + 1):
+        value = index * 1e-9
+        lines += [f"onoise_r.xdut.xfrontend.xr{index} = {value:.10e}",
+                  f"onoise_r.xdut.xfrontend.xr{index}_thermal = {value:.10e}"]
+    total = math.sqrt(sum((index * 1e-9) ** 2 for index in range(1, count + 1)))
+    lines.append(f"onoise_spectrum = {total:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+    return total
+
+
+@pytest.mark.parametrize("tanks, best_code", [(TYPICAL_TANKS, 3), (LOW_TANKS, 5)])
+def test_noise_sources_at_trimmed_code(tmp_path, tanks, best_code):
+    body = sources_body(tmp_path, best_code=best_code)
+    result, run = run_conversion(tmp_path, ["noise_sources"], body=body, tanks=tanks)
+    values = figures(result)
+    assert list(values) == ["trim_code", "nf_db", "xtres_share_pct"]
+    assert values["trim_code"] == best_code
+    source = 4 * 1.380649e-23 * 290.0 * 50.0 * 144.0
+    assert values["nf_db"] == pytest.approx(10 * math.log10(1 + 1e-16 / source), abs=2e-5)
+    assert values["xtres_share_pct"] == pytest.approx(10.0, rel=1e-5)
+
+    deck = (run / "noise_sources.sp").read_text().splitlines()
+    assert deck[3].startswith(f".param code={best_code} ")
+    assert ("noise v(xdut.xfrontend.xcore.qs_p, xdut.xfrontend.xcore.qs_n) vrf "
+            "lin 1 2.442g 2.442g 1") in deck
+    assert deck.index("setplot noise1") < deck.index("print all > noise_sources")
+    assert (run / "ngspice_calls").read_text() == (f"-b {run / 'trim.sp'}\n"
+                                                   f"-b {run / 'noise_sources.sp'}\n")
+
+
+def test_noise_sources_without_xtres(tmp_path):
+    total = many_sources(tmp_path / "sources")
+    body = sources_body(tmp_path, sources=tmp_path / "sources", spectrum=total)
+    result, run = run_conversion(tmp_path, ["noise_sources"], body=body)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert ".xtres." in result.stderr
+    assert not (run / "noise_sources.txt").exists()
+
+
+def test_noise_sources_top_ten(tmp_path):
+    many_sources(tmp_path / "many")
+    text = (tmp_path / "many").read_text().replace("xfrontend.xr12", "xfrontend.xbias.xtres.rbody")
+    (tmp_path / "sources").write_text(text)
+    total = math.sqrt(sum((index * 1e-9) ** 2 for index in range(1, 13)))
+    body = sources_body(tmp_path, sources=tmp_path / "sources", spectrum=total)
+    result, run = run_conversion(tmp_path, ["noise_sources"], body=body)
+    power = total ** 2
+    assert figures(result)["xtres_share_pct"] == pytest.approx(100 * 144e-18 / power, rel=1e-5)
+
+    lines = (run / "noise_sources.txt").read_text().splitlines()
+    rows = [line.split() for line in lines if line[:4].strip().isdigit()]
+    names = ["r.xdut.xfrontend.xbias.xtres.rbody"] + [f"r.xdut.xfrontend.xr{index}"
+                                                 for index in range(11, 2, -1)]
+    assert [row[0] for row in rows] == [str(rank) for rank in range(1, 11)]
+    assert [row[1] for row in rows] == names
+    for row, index in zip(rows, range(12, 2, -1)):
+        assert float(row[2]) == pytest.approx(index * 1e-9, rel=1e-4)
+        assert float(row[3]) == pytest.approx(100 * (index * 1e-9) ** 2 / power, abs=1e-3)
+    assert "of 12" in lines[0]
+    assert any(line.startswith("sum of 12 device totals") and "100.000 %" in line
+               for line in lines)
+
+
+@pytest.mark.parametrize("failure, message", [
+    ('if name == "noise_sources":\n    os.remove("noise_sources")\n', "noise_sources"),
+    ('if name == "noise_sources":\n    open("noise_sources", "a").write("onoise_r9 = x\\n")\n',
+     "onoise_r9"),
+    ('if name == "noise_sources":\n    open("noise_sources", "a").write("onoise_r9 = 2e-9\\n")\n',
+     "onoise_spectrum"),
+    ('if name == "noise_sources":\n    open("rf_noise", "w").write("2.442e9 1.1e-8\\n")\n',
+     "rf_noise"),
+    ('if name == "noise_sources":\n    os.remove("rf_gain")\n', "rf_gain"),
+])
+def test_noise_sources_fails(tmp_path, failure, message):
+    result, run = run_conversion(tmp_path, ["noise_sources"],
+                                 body=sources_body(tmp_path) + failure)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert not (run / "noise_sources.txt").exists()

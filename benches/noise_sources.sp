@@ -1,0 +1,24 @@
+rxfe noise sources of the LNA and transconductor
+.param code=4 rf_amp=0 rf_freq=2.462g rf_ac=1 rs_noisy=0 lo_amp=0 lo_freq=2.442g
+.param pd_start=0 pd_end=0 pd_time=1n
+.include $ROOT/circuits/rxfe.sp
+.include $ROOT/benches/harness.sp
+
+xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
+
+.control
+set num_threads=1
+
+* LNA and transconductor, LO static, output at the quad sources
+* The summary point puts every device's density, and its parts, in noise1.
+noise v(xdut.xfrontend.xcore.qs_p, xdut.xfrontend.xcore.qs_n) vrf lin 1 2.442g 2.442g 1
+setplot noise1
+print all > noise_sources
+wrdata rf_noise onoise_spectrum
+
+* Gain from the source EMF for the noise figure
+ac lin 1 2.442g 2.442g
+let rf_gain = v(xdut.xfrontend.xcore.qs_p) - v(xdut.xfrontend.xcore.qs_n)
+wrdata rf_gain rf_gain
+.endc
+.end
