@@ -3,6 +3,9 @@
 Usage: runs.py samples RUN BENCH FIGURE...   (every mismatch sample, mean, sigma and largest)
        runs.py table RUN...                  (every figure of every run folder RUN, each bench
                                               at every point)
+       runs.py compare WHERE BENCH.FIGURE LABEL=RUN LABEL=RUN
+                                             (one figure of two runs at one point, and the
+                                              first less the second)
 """
 
 import os
@@ -202,12 +205,38 @@ def table(folders):
     return 0
 
 
+# COMPARISON
+
+def compare(where, name, labelled):
+    bench, dot, figure_name = name.partition(".")
+    if not dot or not bench or not figure_name:
+        raise meas.MeasureError(f"{name} is not BENCH.FIGURE")
+    values = []
+    for entry in labelled:
+        label, equals, folder = entry.partition("=")
+        if not equals or not label or not folder:
+            raise meas.MeasureError(f"{entry} is not LABEL=RUN")
+        runs = run_figures(folder).get(bench, {})
+        if where not in runs:
+            raise meas.MeasureError(f"{folder}: no run of {bench} at {where}")
+        values.append((label, figure(runs[where], figure_name)))
+
+    (first, first_value), (second, second_value) = values
+    rows = values + [(f"{first} - {second}", first_value - second_value)]
+    width = max(len(label) for label, _ in rows) + 2
+    print(f"{name} at {where}")
+    print("\n".join(f"  {label.ljust(width)}{value:.5g}" for label, value in rows))
+    return 0
+
+
 def main(argv):
     try:
         if len(argv) >= 5 and argv[1] == "samples":
             return samples(argv[2], argv[3], argv[4:])
         if len(argv) >= 3 and argv[1] == "table":
             return table(argv[2:])
+        if len(argv) == 6 and argv[1] == "compare":
+            return compare(argv[2], argv[3], argv[4:])
     except (meas.MeasureError, OSError) as error:
         print(f"runs.py: {error}", file=sys.stderr)
         return 1

@@ -335,7 +335,62 @@ def test_crossing_table_fails_on_a_bad_folder(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("arguments", [(), ("table",), ("samples", "run", "idd"), ("sum", "x")])
+def noise_folders(folder, design=4.1812, noiseless=4.1803):
+    runs = []
+    for label, value in (("design", design), ("noiseless", noiseless)):
+        run = folder / label
+        write_log(run, "noise", "tt", "command.log",
+                  f"trim_code = 3\nnf_db = {value}\nnf_total_est_db = 7.2\n")
+        runs.append(f"{label}={run}")
+    return runs
+
+
+def test_compare(tmp_path):
+    result = run_script("compare", "tt", "noise.nf_db", *noise_folders(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "noise.nf_db at tt"
+    assert [line.split()[0] for line in lines[1:]] == ["design", "noiseless", "design"]
+    assert [float(line.split()[-1]) for line in lines[1:]] == pytest.approx([4.1812, 4.1803,
+                                                                             0.0009])
+
+
+def test_compare_negative_difference(tmp_path):
+    runs = noise_folders(tmp_path, design=4.0, noiseless=4.25)
+    result = run_script("compare", "tt", "noise.nf_db", *runs)
+    assert float(result.stdout.splitlines()[-1].split()[-1]) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("where, name, message", [
+    ("ff_hot", "noise.nf_db", "no run of noise at ff_hot"),
+    ("tt", "cg.cg_db", "no run of cg"),
+    ("tt", "noise.nf_rf_db", "no figure nf_rf_db"),
+    ("tt", "nf_db", "not BENCH.FIGURE"),
+])
+def test_compare_fails(tmp_path, where, name, message):
+    result = run_script("compare", where, name, *noise_folders(tmp_path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_compare_needs_labels(tmp_path):
+    runs = noise_folders(tmp_path)
+    result = run_script("compare", "tt", "noise.nf_db", runs[0], runs[1].partition("=")[2])
+    assert result.returncode == 1
+    assert "LABEL=RUN" in result.stderr
+
+
+def test_compare_fails_on_a_garbled_figure(tmp_path):
+    runs = noise_folders(tmp_path)
+    write_log(tmp_path / "noiseless", "noise", "tt", "command.log", "nf_db = 4.1x\n")
+    result = run_script("compare", "tt", "noise.nf_db", *runs)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [(), ("table",), ("samples", "run", "idd"), ("sum", "x"),
+                                       ("compare", "tt", "noise.nf_db", "a=run")])
 def test_usage(arguments):
     result = run_script(*arguments)
     assert result.returncode == 2
