@@ -80,7 +80,7 @@ layout-png: layout
 # schematic. mismatch and crossings simulate what the configuration names, the
 # extracted core from build/layout/rxfe_core.gds (make layout), unless
 # SCHEMATIC=--schematic is given.
-.PHONY: stages headroom mismatch crossings quad-compare bias-loop
+.PHONY: stages headroom mismatch crossings quad-compare bias-loop ref-noise
 SCHEMATIC ?=
 STAGE_CORNERS := tt ss_cold ff_hot
 CROSSING_BENCHES := trim s11 idd pd enable cmfb_loop cg
@@ -137,6 +137,24 @@ quad-compare: setup layout
 	cd build/quad_compare/free && signoff sim $(CONFIG) cg two_tone --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_run > ../free.log
 	cd build/quad_compare/free && signoff sim $(CONFIG) quad_lo --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out ../free_quad_lo > ../free_quad_lo.log
 	@for v in design free; do echo "== $$v"; grep -h -E '^(cg|two_tone|quad_lo) ' build/quad_compare/$$v.log build/quad_compare/$${v}_quad_lo.log; done | tee build/quad_compare/table.txt
+
+# The noise of xtres, the temperature reference's resistor, in the NF at tt:
+# noise on the design and on a copy with benches/ref_resistor_noiseless.patch
+# applied, and every device's share of the output noise on the design.
+REF_NOISE := build/ref_noise
+
+ref-noise: setup layout
+	@rm -rf $(REF_NOISE) && mkdir -p $(REF_NOISE)/noiseless/build
+	cp -r circuits benches signoff layout $(REF_NOISE)/noiseless/
+	cp -r build/layout $(REF_NOISE)/noiseless/build/
+	cd $(REF_NOISE)/noiseless && patch -p1 < benches/ref_resistor_noiseless.patch
+	signoff sim $(CONFIG) noise --corner tt --out $(REF_NOISE)/design > $(REF_NOISE)/design.log
+	cd $(REF_NOISE)/noiseless && signoff sim $(CONFIG) noise --corner tt --out ../noiseless_run > ../noiseless.log
+	signoff sim $(CONFIG) noise_sources --corner tt --out $(REF_NOISE)/sources > $(REF_NOISE)/sources.log
+	$(PYTHON) benches/runs.py compare tt noise.nf_db design=$(REF_NOISE)/design xtres_noiseless=$(REF_NOISE)/noiseless_run > $(REF_NOISE)/table.txt
+	$(PYTHON) benches/runs.py table $(REF_NOISE)/sources >> $(REF_NOISE)/table.txt
+	@cat $(REF_NOISE)/table.txt
+	@echo "device shares: $(REF_NOISE)/sources/spec/noise_sources/tt/noise_sources.txt"
 
 # RESISTIVE PATHS OF THE DRAWN CORE
 # Outside CI, on build/layout/rxfe_core.gds as it stands. benches/rc.toml

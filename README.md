@@ -107,7 +107,7 @@ make gain         # draws the core, then the whole circuit at typical: trim sear
 bash .ci/run      # what CI runs: set-up, the tests, the drawn core and `signoff run` on every configuration
 ```
 
-`make check` is the test target that .ci/run calls. Other targets are `make model` (the behavioural model, built with Verilator into build/model), `make trim` (the trim code and residual at every corner and crossing), `make paths` and `make rc` (the drawn core's resistive paths, and the shift of noise, supply current and gain that wire and gate resistance leave, outside CI), `make review` (the extra runs of the design review), `make layout-png`, `make plots` and `make pins` (the datasheet's plots and pin table), `make datasheet` (its tables, from finished runs), the margin records of doc/corners.rst (`make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`) and the long sweeps of doc/characterisation.rst (`make step`, `make two-tone-sweep`, `make compression`, `make gain-if`, `make band` and `make nf-band`).
+`make check` is the test target that .ci/run calls. Other targets are `make model` (the behavioural model, built with Verilator into build/model), `make trim` (the trim code and residual at every corner and crossing), `make paths` and `make rc` (the drawn core's resistive paths, and the shift of noise, supply current and gain that wire and gate resistance leave, outside CI), `make review` (the extra runs of the design review), `make layout-png`, `make plots` and `make pins` (the datasheet's plots and pin table), `make datasheet` (its tables, from finished runs), the margin records of doc/corners.rst (`make stages`, `make headroom`, `make mismatch`, `make crossings`, `make quad-compare` and `make bias-loop`), `make ref-noise` (the NF at tt with and without the noise of xtres, the bias block's temperature reference resistor, and every device's share of the output noise) and the long sweeps of doc/characterisation.rst (`make step`, `make two-tone-sweep`, `make compression`, `make gain-if`, `make band` and `make nf-band`).
 
 ## Testbenches
 
