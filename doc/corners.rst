@@ -5,8 +5,8 @@ The front-end meets every transistor row of the specification at the five
 corners with its core drawn and extracted. This note records where the
 margins stand, which stage sets each of them, the repairs made toward the
 aims of the architecture's section Margins over corners, and the runs
-outside CI (per-stage, headroom, mismatch, crossings and the quad
-comparison). Each table names the command and the commit it was run on,
+outside CI (per-stage, headroom, mismatch, crossings, the quad
+comparison and the reference resistor's noise). Each table names the command and the commit it was run on,
 and whether the core was the schematic or the extracted layout
 (capacitance only).
 
@@ -538,6 +538,77 @@ Freeing the sources lets the quad conduct at the crossing, but it costs
 0.1 to 0.2 dB of gain at every corner and 0.34 dB of intercept at the worst
 corner. The run does not separate the causes, and the trap's own loss (a
 coil Q of 10) is one of them. The design keeps Cc direct to T2.
+
+Reference resistor noise
+------------------------
+
+``make ref-noise`` on commit 981f177, tt, extracted core. The noise bench
+runs on the design and on a copy where benches/ref_resistor_noiseless.patch
+puts a noiseless 12.67 k resistor in place of xtres, the temperature
+reference's resistor in rxfe_bias. The noise_sources bench gives every
+device's share of the output noise power at 2.442 GHz, differential at the
+quad sources with the LO static, as the NF row measures it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - NF, design
+     - 4.1812 dB
+   * - NF, xtres noiseless
+     - 4.1809 dB
+   * - Difference
+     - 0.0003 dB
+   * - Share of xtres in the output noise power
+     - 1.4e-12 %
+
+The resistor xtres gives 1.2e-15 V/sqrt(Hz) at the quad sources against 1.03e-8
+V/sqrt(Hz) in all, which is worth about 4e-14 dB of NF. The 0.0003 dB that
+the copy gains is therefore not the noise of xtres. The plain resistor
+moves the bias a little, and the gain at the quad sources rises by 0.012 %
+while the output noise rises by 0.006 %.
+
+The device shares add up to 100.0 % of onoise_spectrum. The extracted core
+lists every finger as a device, so the table in the run folder ranks
+fingers (after Lg and T1 come seven of the 28 equal M4 fingers, in name order).
+Grouped by device, the output noise power is shared as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Entries
+     - Share
+   * - M1
+     - 70 fingers
+     - 35.0 %
+   * - M4
+     - 28 fingers
+     - 23.6 %
+   * - Lg series resistance (xlg)
+     - 1
+     - 16.3 %
+   * - M3
+     - 28 fingers
+     - 11.8 %
+   * - T1 series resistances (xt1)
+     - 2
+     - 6.9 %
+   * - Quad
+     - 32 fingers
+     - 2.1 %
+   * - M5, M6
+     - 20 fingers
+     - 1.6 %
+   * - T2 series resistances (xt2)
+     - 2
+     - 1.2 %
+   * - Ls series resistance (xls)
+     - 1
+     - 0.7 %
+
+The bias block and the IF load together give 0.0003 %.
 
 Resistive paths
 ---------------
