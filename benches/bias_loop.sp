@@ -41,7 +41,7 @@ xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 xrref rda vb_r_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
-xnr2 rsum tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr2 rsum tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
@@ -76,10 +76,10 @@ xtb6 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58
 xtb7 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtb8 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtres tr vss vss sky130_fd_pr__res_high_po w=2.85 l=110
-xtpb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtpo tn tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtpo tn tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtsp1 tsp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsp2 tst pd tsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsd tst ta vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

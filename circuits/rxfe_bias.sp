@@ -29,8 +29,8 @@ xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 * out of the replica current, and xnr3 sinks the 1.1 uA of xrload that biases xrcg.
 xrref rda vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
 xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ puts rda within 8 mV of V(irep) at the slow corners
-xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18   $ fixed share, 7 uA
-xnr2 rsum tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ share that follows temperature, 12.6 uA at tt
+xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18   $ fixed share, 6.4 uA
+xnr2 rsum tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ share that follows temperature, 12.5 uA at tt
 xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.9 uA, xrload plus what the units lose at 0.44 V of VDS
 xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.1 uA; lvt, so rgate stays low and xrload keeps its VSD
 xrload vb_r vb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78   $ 1.1 uA, long so that it follows xpref over the corners
@@ -64,10 +64,11 @@ xrep10 irep vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.3
 * STACK CURRENT THAT FOLLOWS TEMPERATURE
 * A delta-VGS reference: xta against the eight units xtb1 to xtb8 in weak
 * inversion, so the drop across xtres is n kT/q ln 8 and the branch current
-* goes as T/R. Its copy in xnr2 is 0.64 of the rsum current at tt, so irep
+* goes as T/R. Its copy in xnr2 is 0.60 of what rsum sinks at tt, so irep
 * rises 24 % at ff_hot and falls 21 % at ss_cold, and stays within 2 % at
 * ss_hot, where the resistor's high corner cancels the temperature. Units of
-* 128 um2 and a 2.85 um resistor hold sigma(I)/I near 0.7 %.
+* 128 um2 and a 2.85 um resistor hold sigma(I)/I of the branch near 0.4 %,
+* and the two mirrors to xnr2 add about 1.2 %.
 xta ta ta vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ delta-VGS unit, 16 NMOS mirror units of area
 xtb1 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ eight units
 xtb2 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -78,15 +79,15 @@ xtb6 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58
 xtb7 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtb8 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtres tr vss vss sky130_fd_pr__res_high_po w=2.85 l=110   $ 12.7 k, 80 mV at 6.3 uA
-xtpb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 64 um2; a mirror error moves the current by half as much, over ln 8
-xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtpo tn tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ twice the branch current, 12.6 uA
-xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ reference of xnr2
+xtpb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 256 um2; a mirror error moves the current by half as much, over ln 8
+xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtpo tn tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ twice the branch current, 12.7 uA
+xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ reference of xnr2, both at low VDSAT for the 0.44 V on rsum
 * The reference has a zero-current state, which power-down holds it in. xtsd
 * senses xta's gate, and while it is low xtsi pulls tb down. The sense
 * pull-up is cut and xtsi's gate held low by pd, so neither conducts in
 * power-down.
-xtsp1 tsp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two long devices, 0.3 uA at most
+xtsp1 tsp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two long devices, 0.4 uA at ss_cold to 1.2 uA at ff_cold
 xtsp2 tst pd tsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsd tst ta vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ holds tst near vss while the reference runs
 xtsq tst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
