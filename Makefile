@@ -94,8 +94,13 @@ stages: setup
 headroom: setup
 	@mkdir -p build/headroom
 	signoff sim $(CONFIG) headroom --schematic --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/headroom/run > build/headroom/run.log
-	$(PYTHON) benches/headroom.py table build/headroom/run > build/headroom/table.txt
-	@cat build/headroom/table.txt
+	signoff sim benches/crossings.toml headroom --schematic --corner ss_cold_rc_low,ff_hot_rc_high,ss_hot_rc_low -j 3 --out build/headroom/passives > build/headroom/passives.log
+	signoff sim $(CONFIG) headroom --schematic --corner ff_hot --at vdd=1.62 --out build/headroom/ff_hot_1v62 > build/headroom/ff_hot_1v62.log
+	signoff sim $(CONFIG) headroom --schematic --corner ss_cold --at vdd=1.98 --out build/headroom/ss_cold_1v98 > build/headroom/ss_cold_1v98.log
+	@for run in run passives ff_hot_1v62 ss_cold_1v98; do \
+	  $(PYTHON) benches/headroom.py table build/headroom/$$run > build/headroom/table_$$run.txt || exit 1; \
+	done
+	@cat build/headroom/table_*.txt
 
 mismatch: setup layout
 	@mkdir -p build/mismatch
@@ -110,7 +115,7 @@ crossings: setup layout
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ff_hot --at vdd=1.62 --samples 0 -j 3 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold --at vdd=1.98 --samples 0 -j 3 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) $(SCHEMATIC) --corner tt --at temp=-40,85 --samples 0 -j 3 --out build/crossings/tt_temp > build/crossings/tt_temp.log
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) $(SCHEMATIC) --corner ss_cold_rc_low,ff_hot_rc_high,ss_hot_rc_low --samples 0 -j 3 --out build/crossings/passives > build/crossings/passives.log
 	$(PYTHON) benches/runs.py table build/crossings/ff_hot_1v62 build/crossings/ss_cold_1v98 build/crossings/tt_temp build/crossings/passives > build/crossings/table.txt
 	@cat build/crossings/table.txt
 
