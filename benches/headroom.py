@@ -26,11 +26,13 @@ HEADROOM_V = 0.1
 MIN_BIAS_A = 0.5e-6                         # below this a device holds a level or leakage
 
 QUAD = ("xm7", "xm8", "xm9", "xm10")
-SWITCHES = ("xsw", "xrsw", "xm_pd_header")
+# The temperature reference's start-up detector is a logic level, not a bias.
+SWITCHES = ("xsw", "xrsw", "xm_pd_header", "xtsp1", "xtsp2", "xtsd", "xtsq", "xtsi")
 # The lower units of a series stack share its gate and run in triode as parts of
 # one long device, so the top unit (xns1) carries the stack's figure.
 SERIES = ("xns2", "xns3", "xns4", "xns5")
 IREP = re.compile(r"^(xrep\d+|xrref)$")
+DELTA_UNIT = re.compile(r"^xtb\d+$")
 ROLES = {
     "xm1": "M1", "xm3": "M3", "xm4": "M4", "xm1r": "M1r", "xm3r": "M3r",
     "xm5": "M5", "xm6": "M6", "xm7": "quad M7", "xm8": "quad M8", "xm9": "quad M9",
@@ -41,11 +43,15 @@ ROLES = {
     "xsw": "iref switch", "xnd": "NMOS reference", "xpref": "PMOS reference",
     "xnp1": "vb_p mirror", "xnp2": "vb_p mirror",
     "xrref": "irep reference", "xrcas": "irep reference cascode", "xnr1": "vb_r loop sink",
-    "xnr2": "vb_r loop sink", "xrsh": "irep level shift", "xplo": "vb_lo replica",
+    "xnr2": "temperature share sink", "xrsh": "irep level shift", "xplo": "vb_lo replica",
     "xnlo": "vb_lo mirror", "xrsw": "vref divider switch", "xns1": "level-shift sink, top",
     "xns2": "level-shift sink", "xns3": "level-shift sink", "xns4": "level-shift sink",
     "xns5": "level-shift sink", "xnr3": "vb_r loop sink", "xrcg": "vb_r loop common gate",
     "xrload": "vb_r loop load", "xrgsrc": "rgate source", "xrgdio": "rgate diode",
+    "xta": "delta-VGS unit", "xtpa": "delta-VGS mirror", "xtpb": "delta-VGS mirror",
+    "xtpo": "temperature share out", "xtn": "temperature share ref",
+    "xtsp1": "start-up pull-up", "xtsp2": "start-up pull-up", "xtsd": "start-up sense",
+    "xtsq": "start-up clamp", "xtsi": "start-up injector",
 }
 
 
@@ -186,7 +192,8 @@ def rows(by_corner):
     result = []
     for name in biased:
         instance = name.split("_", 1)[1]
-        role = ROLES.get(instance, "irep unit" if IREP.match(instance) else "")
+        role = ROLES.get(instance, "irep unit" if IREP.match(instance)
+                         else "delta-VGS unit" if DELTA_UNIT.match(instance) else "")
         if kind(name) == "quad":
             result.append((name, role, "LO static", f"{name}_static_v"))
             result.append((name, role, "worst in LO cycle", f"{name}_worst_v"))

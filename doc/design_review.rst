@@ -466,6 +466,79 @@ supply ramp from 0 in 10 us and from the pd edge at each of them
 (bias-loop 0e54e79, schematic). Forced bad states (vb_r at vdd or at vss)
 are not simulated by any project run.
 
+Review of the stack bias over temperature
+-----------------------------------------
+
+The delta-VGS reference that sets part of irep (commit c2c7cd8, the share
+at 0.59) was reviewed by a reviewer with no part in it, with decks of
+rxfe_bias alone and copies of the project's benches, at the five corners
+and the crossings. Those decks are not part of the project, so a figure
+below is the reviewer's unless it names a project run. Where the design
+changed after the review, the last column says what the project run on
+ba0bc63 gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Figure
+     - Action
+   * - Mismatch of the reference beyond its resistor branch
+     - medium
+     - Over 30 samples at tt the resistor branch (xtpb) varied by 0.74 %,
+       but the mirrored branch xta by 1.85 % and the share at rsum (xnr2)
+       by 1.84 %, 2.65 % at ss_cold. The project's row read xtpb alone.
+     - PMOS mirrors at 32/8 um, xtn and xnr2 at 16/4 um. bias_ref over 30
+       samples gives 0.43 % for the branch and 1.26 % for the share, each
+       now a row (temperature_reference_mismatch at 1 %,
+       temperature_share_mismatch at the 1.5 % of one mirror stage).
+   * - NF at ff_hot and at ff, 85 C, 1.62 V
+     - medium
+     - 4.54 and 4.68 dB on the schematic, against 5.01 and 5.16 dB before,
+       over the architecture's 4.5 dB schematic aim. The ff_hot supply was
+       2.645 mA.
+     - The share was raised to 0.64 (b460e05). The aim that this step
+       judges is 5.0 dB at ff_hot on the extracted core (section Stack
+       bias over temperature of Corners and margins).
+   * - ss_hot gets less current than before
+     - medium
+     - irep 193.3 uA against 200.6 uA on 3ab87e9 (-3.7 %), NF from 4.30 to
+       4.40 dB on the schematic. The temperature share itself holds within
+       2 % of tt there, and tt lost 2 % to pay for the reference's own
+       24 uA.
+     - Kept. The ss_hot noise margin is left to the layout and the stack
+       devices, as planned.
+   * - xnr2 headroom at ss, 85 C, low passives
+     - low
+     - rsum at 0.342 V against 0.264 V of VDSAT, 78 mV over it, against the
+       0.1 V rule.
+     - xtn and xnr2 at W/L of 4. The crossing ss_hot_rc_low is in
+       benches/crossings.toml and in ``make headroom``.
+   * - Supply rejection of irep
+     - low
+     - irep moves 63 uA/V with vdd at 2 MHz against 6.8 uA/V before, through
+       tb, xtpo and tn. No row or bench covers supply ripple.
+     - None yet. The specification sets no ripple limit, and filtering tn
+       must stay within the enable budget.
+   * - Written reasons
+     - low
+     - The pull-up current, the detector's ratio, the ss_cold fall and the
+       fixed share's current disagreed with the runs.
+     - Restated from bias_ref and headroom on ba0bc63.
+
+Checked and found sound by the reviewer: one operating point at every
+corner (the reference's current forced from 1 pA to 60 uA crosses the
+mirror once, and the injector covers everything below), start-up after
+supply ramps of 0.1 us, 10 us and 1 ms and after dips of the supply to 0 to
+1.3 V at ss_cold, ff_cold and the supply crossings, the injector below
+10 nA while running, the reference's positive-feedback gain of 0.36 to 0.41
+up to 5 MHz, the headroom of the new devices at ss_cold and ff_hot, 0.367 uA
+of power-down current at ff_hot with 14 nA from the new devices, the
+24.1 uA that the reference draws at tt, and lower intrinsic noise on irep
+(58 against 70 pA/sqrt(Hz) at 2 MHz).
+
 Runs
 ----
 

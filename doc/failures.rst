@@ -193,6 +193,45 @@ Power-down with the LO running (open)
    reaches 0.6 V above vdd, which needs an oxide-stress check. A power-down
    level for vb_lo near vdd/2 is the likely fix.
 
+Start-up detector overpowered by its pull-up
+   The first detector of the temperature reference sensed ta with a
+   2/0.5 um device against one 0.42/8 um pull-up. At ss_cold the pull-up
+   won and tst sat at 0.80 V while the reference ran, so the injector kept
+   pulling on tb and the reference current came out 39 % high. A 4/1 um
+   sense device left tst at 0.57 V at ff_cold. The pull-up is now two
+   0.42/8 um devices in series and the sense device 8/1 um, which hold tst
+   within 20 mV of vss at the five corners. These figures are from a deck
+   of the reference alone, which is not kept.
+
+No model for a 20 um pfet_01v8 at ss
+   A single 0.42/20 um pull-up stopped ngspice at the ss corner with
+   "Pclm is not positive". The longest pfet_01v8 in the block is now 8 um,
+   and the pull-up is two of them in series.
+
+Reference mismatch over its budget
+   With 16/2 um delta-VGS units and 8/2 um PMOS mirrors the reference's
+   own current varied by 1.65 % over 30 samples at tt, and the share that
+   reached rsum by 3.5 % (deck of the reference alone). Units of 32/4 um
+   and PMOS mirrors of 16/4 um brought the branch to 0.83 %, but the review
+   of the new bias found the mirrored branch at 1.85 % and the share at
+   rsum at 1.84 %. The PMOS mirrors are now 32/8 um and xtn, xnr2 16/4 um:
+   0.43 % for the branch and 1.26 % for the share (bias_ref, 30 samples).
+   Larger xtn, xnr2 (32/8 um) loaded rsum and took the vb_r loop's margin
+   at ff_hot from 67.8 to 62.1 degrees, so they stay at 64 um2.
+
+Start-up judged on irep alone
+   With the injector tied off, the fixed share still carried irep at
+   78 uA in the enable run and after both supply ramps at ss_cold, so the
+   ramps matched the enable run and bias_loop printed a start-up time of
+   0 us. A run now counts as started only when the reference's resistor
+   carries at least 20 mV as well, and the planted fault
+   startup_injector_off fails bias_startup at every corner.
+
+Stronger injector slowed the start at ss_cold
+   A 1/0.5 um injector in place of 0.42/1 um overshot the reference at
+   enable, and irep took 2.70 us to settle at ss_cold in bias_loop against
+   0.90 us. The injector stays at 0.42/1 um.
+
 Model
 -----
 
