@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: setup gain check test signoff trim review pending layout layout-png model
+.PHONY: setup gain check test signoff trim review pending times layout layout-png model
 
 # SET-UP
 setup:
@@ -24,27 +24,61 @@ build/model/rxfe_model: $(MODEL_SOURCES)
 	cp build/model/obj/rxfe_model $@
 
 # MAIN JOB
-# The whole circuit at typical: trim search, then the 2 MHz product IF.
-gain: setup layout
+# The whole circuit at typical: trim search, then the 2 MHz product IF, with
+# the behavioural model beside it.
+gain: setup layout model
 	signoff sim $(CONFIG) product_if --corner tt
 
 # TESTS
-check: setup model test signoff pending
+# The tests run beside sign-off, each target's output printed when it ends.
+check: setup model
+	@$(MAKE) --no-print-directory -j2 --output-sync=target test signoff
+	@$(MAKE) --no-print-directory pending
 
 test: model
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core is simulated extracted in every bench, so its GDS comes first.
+# The configurations run side by side, each into its own log, and the logs are
+# printed once every run has ended. rxfe_core (DRC, LVS, extraction and one
+# .ac bench) takes under a minute on two jobs. signoff reruns each planted
+# fault's row at every corner after the rows, on its jobs shared out among
+# the faults, so rxfe runs twice as many jobs as cores: its three faults then
+# get five each, and the model fault's five model_iip3 runs go at once.
+SIGNOFF_LOGS := build/signoff_logs
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+SIGNOFF_JOBS_rxfe_core ?= 2
+
 signoff: layout model
-	@for config in signoff/*.toml; do \
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  case $$name in rxfe_core) jobs=$(SIGNOFF_JOBS_rxfe_core) ;; *) jobs=$(SIGNOFF_JOBS) ;; esac; \
+	  signoff run $$config -j $$jobs > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	  runs="$$runs $$!:$$name"; \
+	done; \
+	failed=""; \
+	for run in $$runs; do wait $${run%%:*} || failed="$$failed $${run#*:}"; done; \
+	for run in $$runs; do \
+	  echo "== signoff run signoff/$${run#*:}.toml"; \
+	  cat $(SIGNOFF_LOGS)/$${run#*:}.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed on$$failed"; exit 1; fi
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Seconds of every bench at every corner in the last sign-off run.
+times:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$name"; \
+	  $(PYTHON) benches/runs.py times build/signoff/$$name || exit 1; \
+	done
 
 # TRIM SEARCH
 # The code and the residual at the five corners and at the crossings of the

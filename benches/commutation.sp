@@ -16,7 +16,7 @@ idrain_b xdut.xfrontend.t2_b 0 dc 0 sin(0 {-drain_amp/2} {drain_freq})
 .control
 set num_threads=1
 save v(if_p) v(if_n)
-tran 5p 600n 0 5p
+tran 10p 600n 0 10p
 let vif = v(if_p) - v(if_n)
 wrdata if_wave vif
 .endc

@@ -18,7 +18,9 @@ import meas
 import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STEP = 10e-12                              # maximum step of the mixing transients
 WINDOW = (100e-9, 600e-9)
+SHORTEST_WINDOW = 100e-9
 DEFAULT_LEVEL_DBM = -40.0
 SOURCE_OHMS = 50.0
 TWO_TONE_RF = (2.462e9, 2.472e9)
@@ -62,6 +64,30 @@ def deck_text(template, params):
             raise meas.MeasureError(f"{template}: parameter {name} not found once")
         body[hits[0]] = pattern.sub(rf"\g<1>{value}", body[hits[0]])
     return "\n".join(header + body) + "\n"
+
+
+def transient(text, step, stop):
+    """The deck with its one tran line set to this maximum step and stop time."""
+    if not 0 < step < stop:
+        raise meas.MeasureError(f"step {step:g} s and stop {stop:g} s do not make a transient")
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(hits) != 1:
+        raise meas.MeasureError(f"{len(hits)} tran lines, expected one")
+    lines[hits[0]] = f"tran {step:.12g} {stop:.12g} 0 {step:.12g}"
+    return "\n".join(lines) + "\n"
+
+
+def gain_window(if_freq, shortest=SHORTEST_WINDOW):
+    """Window of whole IF periods from the end of the settling, at least shortest long."""
+    try:
+        if_freq, shortest = float(if_freq), float(shortest)
+    except (TypeError, ValueError):
+        raise meas.MeasureError(f"IF {if_freq!r} or window {shortest!r} is not a number") from None
+    if not (math.isfinite(if_freq) and math.isfinite(shortest)) or if_freq <= 0 or shortest <= 0:
+        raise meas.MeasureError(f"no window of {shortest:g} s for an IF of {if_freq:g} Hz")
+    periods = math.ceil(shortest * if_freq * (1 - 1e-9))
+    return WINDOW[0], WINDOW[0] + periods / if_freq
 
 
 def simulate(folder, name, text, outputs):
@@ -151,9 +177,13 @@ def conversion_gain(folder, code, rf_freq, if_freq, level=DEFAULT_LEVEL_DBM):
     """Gain in dB from the available power of one tone to the IF amplitude."""
     amplitude = meas.dbm_to_amplitude(level)
     params = {"code": code, "rf_freq": f"{rf_freq:.6g}", "rf_amp": f"{2 * amplitude:.6g}"}
-    simulate(folder, "mixing", deck_text("mixing.sp", params), ["if_wave"])
+
+    # The run stops at the end of the window, two periods at 20 MHz and one at 2 MHz.
+    window = gain_window(if_freq)
+    simulate(folder, "mixing", transient(deck_text("mixing.sp", params), STEP, window[1]),
+             ["if_wave"])
     wave = meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
-    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], if_freq, *WINDOW)
+    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], if_freq, *window)
     return 20 * math.log10(if_amplitude / amplitude)
 
 
@@ -178,7 +208,7 @@ def two_tone_record(folder, code):
               "rf_amp": f"{2 * amplitude:.6g}"}
     text = second_tone(deck_text("mixing.sp", params), TWO_TONE_RF[1], 2 * amplitude,
                        title="rxfe two-tone intermodulation")
-    simulate(folder, "two_tone", text, ["if_wave"])
+    simulate(folder, "two_tone", transient(text, STEP, WINDOW[1]), ["if_wave"])
     return meas.read_wrdata(os.path.join(folder, "if_wave"), 2)
 
 
@@ -200,10 +230,12 @@ MODES = {"noise": noise, "noise_sources": noise_sources, "two_tone": two_tone}
 def main(argv):
     if len(argv) == 2 and argv[1] in MODES:
         try:
-            return MODES[argv[1]](post.run_folder())
+            status = MODES[argv[1]](post.run_folder())
         except (meas.MeasureError, OSError, KeyError) as error:
             print(f"conversion.py: {error}", file=sys.stderr)
             return 1
+        post.emit("cpu_s", meas.cpu_seconds())
+        return status
     if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
@@ -220,6 +252,7 @@ def main(argv):
     post.emit("trim_code", code)
     post.emit("trim_error_pct", error)
     post.emit("cg_db", gain)
+    post.emit("cpu_s", meas.cpu_seconds())
     return 0
 
 

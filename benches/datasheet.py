@@ -46,7 +46,7 @@ CHARACTERISTICS = (
 )
 # Figures of the model; the model benches also print transistor figures.
 MODEL_FIGURES = {("model_iip3", "iip3_dbm"), ("model", "gain_error_db"),
-                 ("model", "gain_error_2mhz_db"), ("model_band", "gain_error_db")}
+                 ("product_if", "gain_error_db"), ("model_band", "gain_error_db")}
 
 # Mismatch rows: parameter, conditions, bench, figure, unit, limit
 SAMPLED = (

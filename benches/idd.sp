@@ -9,7 +9,7 @@ xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
 .control
 set num_threads=1
 save i(vmeas_vdd) i(vmeas_iref) v(if_p) v(if_n)
-tran 5p 210n 0 5p
+tran 5p 91n 0 5p
 let isupply = i(vmeas_vdd) + i(vmeas_iref)
 wrdata supply isupply
 wrdata if_levels v(if_p) v(if_n)

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 
 import numpy as np
 
@@ -27,6 +28,13 @@ def emit(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def cpu_seconds():
+    """CPU seconds, user and system, of this process and of every simulation it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                             resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 # INPUT CHECKS

@@ -9,7 +9,7 @@ xdut rf_in lo_p lo_n if_p if_n iref pd trim2 trim1 trim0 vdd_pin 0 rxfe
 .control
 set num_threads=1
 save v(if_p) v(if_n)
-tran 5p 600n 0 5p
+tran 10p 600n 0 10p
 let vif = v(if_p) - v(if_n)
 wrdata if_wave vif
 .endc

@@ -1,7 +1,8 @@
 """The behavioural model's signoff command benches.
 
 Usage: model.py iip3       (model IIP3 from tones at 2.444 and 2.445 GHz)
-       model.py gain       (model against the whole circuit at 20 MHz and at 2 MHz IF)
+       model.py gain       (model against the whole circuit at 20 MHz IF)
+       model.py product    (the whole circuit's gain at the 2 MHz product IF, and the model's)
        model.py band       (the same at 20 MHz IF, RF at 2.402 and 2.480 GHz, LO 20 MHz below)
 """
 
@@ -16,7 +17,6 @@ import numpy as np
 import conversion
 import meas
 import post
-import sweeps
 
 ROOT = conversion.ROOT
 BINARY = os.path.join(ROOT, "build", "model", "rxfe_model")
@@ -32,7 +32,6 @@ GAIN_LEVEL_DBM = -40.0
 PRODUCT_RF = 2.444e9                       # 2 MHz product IF on LO_FREQ
 BAND_RF = (2.402e9, 2.480e9)
 BAND_IF = 20e6                             # LO this far below each band edge
-COMMUTATION_WINDOW = (100e-9, 200e-9)      # two periods of GAIN_IF
 IIP3_TONES = (2.444e9, 2.445e9)
 IIP3_IF = (IIP3_TONES[0] - LO_FREQ, 2 * IIP3_TONES[0] - IIP3_TONES[1] - LO_FREQ)
 IIP3_LEVEL_DBM = -40.0                     # IM3 some 25 dB over the model's noise in 250 kHz
@@ -160,10 +159,11 @@ def commutation_transimpedance(folder, code, drain_amp):
 
     # Two IF periods after 100 ns read the same as the 600 ns record within
     # 0.002 dB, at a third of the run time.
-    text = sweeps.transient(text, sweeps.STEP, COMMUTATION_WINDOW[1])
+    window = conversion.gain_window(GAIN_IF)
+    text = conversion.transient(text, conversion.STEP, window[1])
     conversion.simulate(folder, "commutation", text, ["if_wave"])
     wave = kept_wave(folder, "commutation")
-    return meas.tone_amplitude(wave[:, 0], wave[:, 1], GAIN_IF, *COMMUTATION_WINDOW) / drain_amp
+    return meas.tone_amplitude(wave[:, 0], wave[:, 1], GAIN_IF, *window) / drain_amp
 
 
 def kept_wave(folder, name):
@@ -178,10 +178,12 @@ def circuit_gain(folder, name, code, rf_freq, lo_freq, level_dbm=GAIN_LEVEL_DBM)
     amplitude = meas.dbm_to_amplitude(level_dbm)
     params = {"code": code, "rf_freq": f"{rf_freq:.6g}", "rf_amp": f"{2 * amplitude:.6g}",
               "lo_freq": f"{lo_freq:.6g}"}
-    conversion.simulate(folder, name, conversion.deck_text("mixing.sp", params), ["if_wave"])
+    window = conversion.gain_window(rf_freq - lo_freq)
+    text = conversion.transient(conversion.deck_text("mixing.sp", params), conversion.STEP,
+                                window[1])
+    conversion.simulate(folder, name, text, ["if_wave"])
     wave = kept_wave(folder, name)
-    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], rf_freq - lo_freq,
-                                       *conversion.WINDOW)
+    if_amplitude = meas.tone_amplitude(wave[:, 0], wave[:, 1], rf_freq - lo_freq, *window)
     return 20 * math.log10(if_amplitude / amplitude)
 
 
@@ -249,12 +251,12 @@ def noise_density(nf_db, rs=SOURCE_OHMS, t0=T0):
 # Every figure of the model comes from the block simulations at GAIN_RF on
 # LO_FREQ, so a tone elsewhere shows how far the model reaches from there.
 Calibration = collections.namedtuple(
-    "Calibration", "code freq drain nf_db if_ohms if_pole_hz commutation")
+    "Calibration", "code trim_error_pct freq drain nf_db if_ohms if_pole_hz commutation")
 
 
 def calibrate(folder):
     """Trim code and block figures at the calibration point, the stack's .ac over the band."""
-    code, _ = conversion.trim_search(folder)
+    code, trim_error = conversion.trim_search(folder)
     freq, drain, nf_db = stack(folder, code)
     ohms, pole = if_load(folder, code)
 
@@ -263,7 +265,7 @@ def calibrate(folder):
     a1 = abs(at_frequency(freq, drain, GAIN_RF))
     transimpedance = commutation_transimpedance(folder, code, a1 * emf)
     commutation = transimpedance / one_pole(ohms, pole, GAIN_IF)
-    return Calibration(code, freq, drain, nf_db, ohms, pole, commutation)
+    return Calibration(code, trim_error, freq, drain, nf_db, ohms, pole, commutation)
 
 
 def parameters_at(calibration, rf_freq):
@@ -276,9 +278,10 @@ def parameters_at(calibration, rf_freq):
 
 def model_gain(folder, name, parameters, rf_freq, lo_freq, level_dbm=GAIN_LEVEL_DBM):
     """Gain in dB of the model for one tone, over the window that the circuit's gain uses."""
-    time, vif = run_model(folder, parameters, (rf_freq,), level_dbm, conversion.WINDOW,
-                          name=name, lo_freq=lo_freq)
-    amplitude = meas.tone_amplitude(time, vif, rf_freq - lo_freq, *conversion.WINDOW)
+    window = conversion.gain_window(rf_freq - lo_freq)
+    time, vif = run_model(folder, parameters, (rf_freq,), level_dbm, window, name=name,
+                          lo_freq=lo_freq)
+    amplitude = meas.tone_amplitude(time, vif, rf_freq - lo_freq, *window)
     return 20 * math.log10(amplitude / meas.dbm_to_amplitude(level_dbm))
 
 
@@ -333,11 +336,8 @@ def iip3(folder):
 def gain(folder):
     calibration = calibrate(folder)
     circuit_db = circuit_gain(folder, "mixing", calibration.code, GAIN_RF, LO_FREQ)
-    circuit_2mhz_db = circuit_gain(folder, "mixing_2mhz", calibration.code, PRODUCT_RF, LO_FREQ)
     parameters = parameters_at(calibration, GAIN_RF)
-    parameters_2mhz = parameters_at(calibration, PRODUCT_RF)
     model_db = model_gain(folder, "model", parameters, GAIN_RF, LO_FREQ)
-    model_2mhz_db = model_gain(folder, "model_2mhz", parameters_2mhz, PRODUCT_RF, LO_FREQ)
 
     post.emit("trim_code", calibration.code)
     post.emit("a1_ms", parameters["a1"] * 1e3)
@@ -348,12 +348,28 @@ def gain(folder):
     post.emit("cg_db", circuit_db)
     post.emit("model_cg_db", model_db)
     post.emit("gain_error_db", gain_error(model_db, circuit_db))
+    return 0
 
-    # The product IF on the same LO, from the same parameters
-    post.emit("a1_2mhz_ms", parameters_2mhz["a1"] * 1e3)
-    post.emit("cg_2mhz_db", circuit_2mhz_db)
-    post.emit("model_cg_2mhz_db", model_2mhz_db)
-    post.emit("gain_error_2mhz_db", gain_error(model_2mhz_db, circuit_2mhz_db))
+
+def product(folder):
+    """The product IF bench: the whole circuit at 2 MHz IF, and the model calibrated at 20 MHz.
+
+    The 600 ns transient of a 2 MHz IF is the longest of the gain runs, so the
+    model's comparison there is made here, on the same record, and not by a
+    second run of the same deck in the gain bench.
+    """
+    calibration = calibrate(folder)
+    circuit_db = circuit_gain(folder, "mixing", calibration.code, PRODUCT_RF, LO_FREQ)
+    parameters = parameters_at(calibration, PRODUCT_RF)
+    model_db = model_gain(folder, "model", parameters, PRODUCT_RF, LO_FREQ)
+
+    post.emit("trim_code", calibration.code)
+    post.emit("trim_error_pct", calibration.trim_error_pct)
+    post.emit("cg_db", circuit_db)
+    post.emit("a1_ms", parameters["a1"] * 1e3)
+    post.emit("commutation", calibration.commutation)
+    post.emit("model_cg_db", model_db)
+    post.emit("gain_error_db", gain_error(model_db, circuit_db))
     return 0
 
 
@@ -381,7 +397,7 @@ def band(folder):
     return 0
 
 
-MODES = {"iip3": iip3, "gain": gain, "band": band}
+MODES = {"iip3": iip3, "gain": gain, "product": product, "band": band}
 
 
 def main(argv):
@@ -389,10 +405,12 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        return MODES[argv[1]](post.run_folder())
+        status = MODES[argv[1]](post.run_folder())
     except (meas.MeasureError, OSError, KeyError) as error:
         print(f"model.py {argv[1]}: {error}", file=sys.stderr)
         return 1
+    post.emit("cpu_s", meas.cpu_seconds())
+    return status
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ alterparam lo_amp=0.6
 alterparam rf_amp=6.3246m
 reset
 save v(if_p) v(if_n)
-tran 5p 150n 0 5p
+tran 10p 150n 0 10p
 let vif = v(if_p) - v(if_n)
 wrdata if_wave vif
 .endc

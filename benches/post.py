@@ -78,21 +78,27 @@ def s11(folder):
 
 # SUPPLY
 
-def mean_supply(folder, start):
+# The running supply has settled to 0.03 % by 20 ns, so idd reads 100 LO
+# periods from 50 ns. The power-down current still drifts at 200 ns, so pd
+# keeps its 250 periods from 100 ns.
+IDD_WINDOW = whole_lo_window(50e-9, 100)
+PD_WINDOW = whole_lo_window(100e-9)
+
+
+def mean_supply(folder, window):
     data = meas.read_wrdata(os.path.join(folder, "supply"), 2)
-    begin, end = whole_lo_window(start)
-    return meas.mean_over(data[:, 0], data[:, 1], begin, end)
+    return meas.mean_over(data[:, 0], data[:, 1], *window)
 
 
 def idd(folder):
-    supply = mean_supply(folder, 100e-9)
+    supply = mean_supply(folder, IDD_WINDOW)
 
     # IF offset and common mode over the same whole LO periods
     levels = meas.read_wrdata(os.path.join(folder, "if_levels"), 4)
     time = levels[:, 0]
     if not np.array_equal(time, levels[:, 2]):
         raise meas.MeasureError("if_levels: the two time columns differ")
-    begin, end = whole_lo_window(100e-9)
+    begin, end = IDD_WINDOW
     offset = meas.mean_over(time, levels[:, 1] - levels[:, 3], begin, end)
     common = meas.mean_over(time, (levels[:, 1] + levels[:, 3]) / 2, begin, end)
 
@@ -102,7 +108,7 @@ def idd(folder):
 
 
 def pd(folder):
-    emit("ipd_ua", mean_supply(folder, 100e-9) * 1e6)
+    emit("ipd_ua", mean_supply(folder, PD_WINDOW) * 1e6)
 
 
 # ENABLE

@@ -6,6 +6,9 @@ Usage: runs.py samples RUN BENCH FIGURE...   (every mismatch sample, mean, sigma
        runs.py compare WHERE BENCH.FIGURE LABEL=RUN LABEL=RUN
                                              (one figure of two runs at one point, and the
                                               first less the second)
+       runs.py times RUN                     (seconds of every bench at every corner: the
+                                              CPU time a command bench prints, else the wall
+                                              time from the times its files were written)
 """
 
 import os
@@ -229,6 +232,87 @@ def compare(where, name, labelled):
     return 0
 
 
+# TIMES
+
+def wall_seconds(run):
+    """Seconds from the first file written in a run folder to the last.
+
+    signoff writes the deck or the command line first and the post log last.
+    """
+    stamps = []
+    for where, _, files in os.walk(run):
+        stamps += [os.stat(os.path.join(where, name)).st_mtime for name in files]
+    if len(stamps) < 2:
+        raise meas.MeasureError(f"{run}: {len(stamps)} files, so no time")
+    return max(stamps) - min(stamps)
+
+
+def run_seconds(run):
+    """CPU seconds that a command bench printed as cpu_s, else the run's wall time.
+
+    A deck bench prints no CPU time, so its wall time stands, marked as such.
+    """
+    values = {}
+    for log in LOGS:
+        if os.path.exists(os.path.join(run, log)):
+            values.update(log_figures(os.path.join(run, log)))
+    if "cpu_s" in values:
+        return values["cpu_s"], "cpu"
+    return wall_seconds(run), "wall"
+
+
+def bench_seconds(folder):
+    """(runs, seconds, kind) by bench, then by corner with its samples added, of a run folder."""
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise meas.MeasureError(f"{folder}: no spec folder, so no signoff run")
+    benches = {}
+    for bench in sorted(os.listdir(spec)):
+        bench_folder = os.path.join(spec, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        corners = {}
+        for where in os.listdir(bench_folder):
+            run = os.path.join(bench_folder, where)
+            if not os.path.isdir(run):
+                continue
+            match = SAMPLE.match(where)
+            corner = match.group(1) if match else where
+            seconds, kind = run_seconds(run)
+            count, total, kinds = corners.get(corner, (0, 0.0, set()))
+            corners[corner] = (count + 1, total + seconds, kinds | {kind})
+        if corners:
+            benches[bench] = {corner: (count, total, "+".join(sorted(kinds)))
+                              for corner, (count, total, kinds) in corners.items()}
+    if not benches:
+        raise meas.MeasureError(f"{folder}: no bench runs")
+    return benches
+
+
+def times(folder):
+    benches = bench_seconds(folder)
+    corners = corner_order(sorted({corner for runs in benches.values() for corner in runs},
+                                  key=_natural))
+    rows = []
+    for bench, runs in sorted(benches.items(), key=lambda item: -sum(r[1] for r in item[1].values())):
+        cells = []
+        for corner in corners:
+            count, seconds, _ = runs.get(corner, (0, None, ""))
+            cells.append("-" if seconds is None else
+                         f"{seconds:.0f}" + (f" ({count} runs)" if count > 1 else ""))
+        kinds = sorted({kind for _, _, kind in runs.values()})
+        rows.append([bench] + cells + [f"{sum(r[1] for r in runs.values()):.0f}", ",".join(kinds)])
+    total = sum(r[1] for runs in benches.values() for r in runs.values())
+    rows.append(["all"] + [""] * len(corners) + [f"{total:.0f}", ""])
+    header = ["bench"] + corners + ["total", "seconds"]
+    widths = [max(len(row[index]) for row in rows + [header]) + 2 for index in range(len(header))]
+    for row in [header] + rows:
+        print("".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    print("\ncpu: CPU seconds that the bench printed (cpu_s); wall: from the times its files "
+          "were written")
+    return 0
+
+
 def main(argv):
     try:
         if len(argv) >= 5 and argv[1] == "samples":
@@ -237,6 +321,8 @@ def main(argv):
             return table(argv[2:])
         if len(argv) == 6 and argv[1] == "compare":
             return compare(argv[2], argv[3], argv[4:])
+        if len(argv) == 3 and argv[1] == "times":
+            return times(argv[2])
     except (meas.MeasureError, OSError) as error:
         print(f"runs.py: {error}", file=sys.stderr)
         return 1

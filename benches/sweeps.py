@@ -1,6 +1,6 @@
 """Long characterisation sweeps of the whole front-end, as signoff command benches.
 
-Usage: sweeps.py step                (gain at a 5 ps and a 2.5 ps maximum step)
+Usage: sweeps.py step                (gain at a 10 ps and a 5 ps maximum step)
        sweeps.py two_tone [quad]     (two-tone level sweep; quad adds the quad currents, schematic only)
        sweeps.py compression         (single-tone level sweep past the input 1 dB compression point)
        sweeps.py gain_if             (gain at one IF, if_mhz given with --at)
@@ -26,11 +26,11 @@ TABLE = "sweep.csv"
 SETTLE = conversion.WINDOW[0]
 SHORTEST_WINDOW = conversion.WINDOW[1] - conversion.WINDOW[0]
 STOP = conversion.WINDOW[1]
-STEP = 5e-12
+STEP = 5e-12                               # the step the sweeps were recorded at, half the benches'
 CG_RF = 2.462e9
 CG_IF = 20e6
 
-STEPS_PS = (5.0, 2.5)
+STEPS_PS = (10.0, 5.0)                     # the benches' step and half of it
 TWO_TONE_LEVELS = (-55.0, -50.0, -45.0, -40.0, -35.0, -30.0)
 SLOPE_LEVELS_MAX = -40.0                   # IM3 slope fitted up to here
 SMALL_SIGNAL_DBM = -50.0
@@ -54,18 +54,6 @@ def netlist_kind(path):
     if re.search(r"^\*\s*rxfe_core, extracted by", text, re.MULTILINE):
         return "extracted"
     return "schematic"
-
-
-def transient(text, step, stop):
-    """The deck with its one tran line set to this maximum step and stop time."""
-    if not 0 < step < stop:
-        raise meas.MeasureError(f"step {step:g} s and stop {stop:g} s do not make a transient")
-    lines = text.splitlines()
-    hits = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
-    if len(hits) != 1:
-        raise meas.MeasureError(f"{len(hits)} tran lines, expected one")
-    lines[hits[0]] = f"tran {step:.12g} {stop:.12g} 0 {step:.12g}"
-    return "\n".join(lines) + "\n"
 
 
 def with_quad_probes(text):
@@ -280,7 +268,7 @@ def mixing(folder, name, code, rf_freq, level_dbm, lo_freq=post.LO_FREQ, step=ST
     amplitude = meas.dbm_to_amplitude(level_dbm)
     params = {"code": code, "rf_freq": f"{rf_freq:.6g}", "rf_amp": f"{2 * amplitude:.6g}",
               "lo_freq": f"{lo_freq:.6g}"}
-    text = transient(conversion.deck_text("mixing.sp", params), step, stop)
+    text = conversion.transient(conversion.deck_text("mixing.sp", params), step, stop)
     if second is not None:
         text = conversion.second_tone(text, second, 2 * amplitude,
                                       title="rxfe two-tone intermodulation")

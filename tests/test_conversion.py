@@ -150,6 +150,47 @@ def test_deck_text_needs_signoff_files(signoff_env, monkeypatch):
         conversion.deck_text("trim.sp", {})
 
 
+# WINDOWS
+
+@pytest.mark.parametrize("if_freq, stop", [(20e6, 200e-9), (2e6, 600e-9), (10e6, 200e-9),
+                                           (15e6, 100e-9 + 2 / 15e6), (1e6, 1.1e-6)])
+def test_gain_window(if_freq, stop):
+    start, end = conversion.gain_window(if_freq)
+    assert start == 100e-9
+    assert end == pytest.approx(stop, rel=1e-12)
+    assert (end - start) * if_freq == pytest.approx(round((end - start) * if_freq), abs=1e-9)
+
+
+def test_gain_window_longer_than_asked():
+    assert conversion.gain_window(20e6, 500e-9) == pytest.approx((100e-9, 600e-9), rel=1e-12)
+
+
+@pytest.mark.parametrize("if_freq", [0, -20e6, float("nan"), float("inf"), "20 MHz", None])
+def test_gain_window_fails(if_freq):
+    with pytest.raises(MeasureError):
+        conversion.gain_window(if_freq)
+
+
+DECK = ("title\n.param code=4\n.control\nset num_threads=1\nsave v(if_p) v(if_n)\n"
+        "tran 5p 600n 0 5p\nlet vif = v(if_p) - v(if_n)\nwrdata if_wave vif\n.endc\n.end\n")
+
+
+def test_transient_rewrites_the_tran_line():
+    lines = conversion.transient(DECK, 2.5e-12, 2.1e-6).splitlines()
+    assert lines[5] == "tran 2.5e-12 2.1e-06 0 2.5e-12"
+    assert lines[:5] + lines[6:] == DECK.splitlines()[:5] + DECK.splitlines()[6:]
+
+
+@pytest.mark.parametrize("deck, step, stop", [
+    (DECK, 5e-12, 5e-12), (DECK, 0, 600e-9), (DECK, 600e-9, 5e-12),
+    (DECK.replace("tran 5p", "* tran 5p"), 5e-12, 600e-9),
+    (DECK.replace(".endc", "tran 1p 1n\n.endc"), 5e-12, 600e-9),
+])
+def test_transient_fails(deck, step, stop):
+    with pytest.raises(MeasureError):
+        conversion.transient(deck, step, stop)
+
+
 # SIMULATE
 
 WRITE_OUTPUTS = """
@@ -207,13 +248,15 @@ FAKE_BENCH = """
 TANKS = {tanks!r}
 BEST_CODE = {best_code}
 GAIN = {gain}
-STOP = {stop}
+SHARE = {share}
 LO_FREQ = 2.442e9
 
 if name == "trim":
     for each in os.listdir(TANKS):
         shutil.copy(os.path.join(TANKS, each), each)
 elif name == "mixing":
+    STOP = SHARE * float([line.split()[2] for line in deck.splitlines()
+                          if line.startswith("tran ")][0])
     rf_freq = float(params["rf_freq"])
     if_freq = rf_freq - LO_FREQ
     amplitude = GAIN * float(params["rf_amp"]) / 2
@@ -230,13 +273,13 @@ elif name == "mixing":
 
 
 def run_conversion(tmp_path, arguments, body=None, tanks=TYPICAL_TANKS, best_code=3,
-                   gain=7.5, stop=600e-9, unset=(), simulator=True):
+                   gain=7.5, share=1.0, unset=(), simulator=True):
     canned = tmp_path / "tanks"
     canned.mkdir(exist_ok=True)
     write_tanks(canned, tanks)
     if body is None:
         body = FAKE_BENCH.format(tanks=str(canned), best_code=best_code, gain=gain,
-                                 stop=stop)
+                                 share=share)
     bin_folder = tmp_path / "bin"
     if simulator:
         install_ngspice(bin_folder, body)
@@ -269,11 +312,13 @@ def figures(result):
     return values
 
 
-@pytest.mark.parametrize("rf_freq, if_freq", [("2.462e9", "20e6"), ("2.444e9", "2e6")])
-def test_main_figures(tmp_path, rf_freq, if_freq):
+@pytest.mark.parametrize("rf_freq, if_freq, stop", [("2.462e9", "20e6", "2e-07"),
+                                                   ("2.444e9", "2e6", "6e-07")])
+def test_main_figures(tmp_path, rf_freq, if_freq, stop):
     result, run = run_conversion(tmp_path, [rf_freq, if_freq])
     values = figures(result)
-    assert list(values) == ["trim_code", "trim_error_pct", "cg_db"]
+    assert list(values) == ["trim_code", "trim_error_pct", "cg_db", "cpu_s"]
+    assert values["cpu_s"] >= 0
     assert values["trim_code"] == 3
     assert values["trim_error_pct"] == pytest.approx((2.46e9 - TARGET) / TARGET * 100,
                                                      abs=2e-4)
@@ -285,6 +330,10 @@ def test_main_figures(tmp_path, rf_freq, if_freq):
                            f".include {tmp_path / 'cells.sp'}"]
     assert mixing[3].startswith(f".param code=3 rf_amp=0.00632456 rf_freq={float(rf_freq):.6g} ")
     assert (run / "trim.sp").read_text().splitlines()[1:3] == mixing[1:3]
+
+    # The run ends with the window, whole IF periods after 100 ns, at a 10 ps step.
+    assert f"tran 1e-11 {stop} 0 1e-11" in mixing
+    assert "tran 10p 600n 0 10p" not in mixing
     assert (run / "ngspice_calls").read_text() == (f"-b {run / 'trim.sp'}\n"
                                                    f"-b {run / 'mixing.sp'}\n")
 
@@ -318,7 +367,7 @@ def test_main_other_if_is_silent(tmp_path):
 ])
 def test_main_run_fails(tmp_path, failure):
     canned = tmp_path / "tanks"
-    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, stop=600e-9)
+    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, share=1.0)
     result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], body=passing + failure)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -327,7 +376,7 @@ def test_main_run_fails(tmp_path, failure):
 
 def test_main_missing_tank_file(tmp_path):
     canned = tmp_path / "tanks"
-    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, stop=600e-9)
+    passing = FAKE_BENCH.format(tanks=str(canned), best_code=3, gain=7.5, share=1.0)
     result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"],
                                body=passing + 'if name == "trim":\n    os.remove("tank_code7")\n')
     assert result.returncode != 0
@@ -335,10 +384,12 @@ def test_main_missing_tank_file(tmp_path):
     assert "tank_code7" in result.stderr
 
 
-def test_main_short_if_record(tmp_path):
-    result, _ = run_conversion(tmp_path, ["2.462e9", "20e6"], stop=400e-9)
+@pytest.mark.parametrize("if_freq", ["20e6", "2e6"])
+def test_main_short_if_record(tmp_path, if_freq):
+    result, _ = run_conversion(tmp_path, ["2.462e9", if_freq], share=0.95)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "outside the record" in result.stderr
 
 
 @pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
@@ -459,7 +510,7 @@ def test_noise_sources_at_trimmed_code(tmp_path, tanks, best_code):
     body = sources_body(tmp_path, best_code=best_code)
     result, run = run_conversion(tmp_path, ["noise_sources"], body=body, tanks=tanks)
     values = figures(result)
-    assert list(values) == ["trim_code", "nf_db", "xtres_share_pct"]
+    assert list(values) == ["trim_code", "nf_db", "xtres_share_pct", "cpu_s"]
     assert values["trim_code"] == best_code
     source = 4 * 1.380649e-23 * 290.0 * 50.0 * 144.0
     assert values["nf_db"] == pytest.approx(10 * math.log10(1 + 1e-16 / source), abs=2e-5)

@@ -48,7 +48,7 @@ def test_if_levels_time_columns_differ(tmp_path):
 
 def test_if_levels_too_short(tmp_path):
     write_record(tmp_path / "supply", SUPPLY_TIME, supply_current(2.08e-3, 0.9e-3, 6e-3))
-    inside = SUPPLY_TIME <= 150e-9
+    inside = SUPPLY_TIME <= 90e-9
     pin_p, pin_n = if_pins(0.9, 0.0)
     write_record(tmp_path / "if_levels", SUPPLY_TIME[inside], pin_p[inside], pin_n[inside])
-    failed(run_post(tmp_path, "idd"))
+    assert "outside the record" in failed(run_post(tmp_path, "idd"))

@@ -1,8 +1,12 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import meas
 
 from meas import (MeasureError, NoResonance, dbm_to_amplitude, mean_over, noise_figure_db,
                   noise_shares, noise_totals, pick_code, read_noise_sources, read_wrdata,
@@ -613,3 +617,17 @@ def test_noise_shares_without_noise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         noise_shares(read_noise_sources(path))
+
+
+# CPU TIME
+
+def test_cpu_seconds_counts_a_finished_simulation():
+    # A child that spends 0.6 s of CPU; its own start-up and this process add
+    # a little, and a factor of two is far outside.
+    burn = ("import time\nstart = time.process_time()\n"
+            "while time.process_time() - start < 0.6:\n    pass\nprint(time.process_time())\n")
+    before = meas.cpu_seconds()
+    spent = float(subprocess.run([sys.executable, "-c", burn], capture_output=True, text=True,
+                                 check=True).stdout)
+    counted = meas.cpu_seconds() - before
+    assert spent <= counted < spent + 0.3

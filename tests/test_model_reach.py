@@ -12,8 +12,8 @@ from test_conversion import install_ngspice, signoff_env  # noqa: F401 (fixture)
 
 BAND = np.linspace(2.40e9, 2.48e9, 81)
 DRAIN = (0.0397 + 0.0545 * (BAND - 2.40e9) / 0.08e9) * np.exp(-1j * 1e-9 * BAND)
-CALIBRATION = model.Calibration(code=3, freq=BAND, drain=DRAIN, nf_db=4.0, if_ohms=900.0,
-                                if_pole_hz=1.2e8, commutation=0.17)
+CALIBRATION = model.Calibration(code=3, trim_error_pct=-0.4, freq=BAND, drain=DRAIN, nf_db=4.0,
+                                if_ohms=900.0, if_pole_hz=1.2e8, commutation=0.17)
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +133,10 @@ def test_model_follows_the_lo_it_is_given(binary, tmp_path):
 
 # Writes if_wave up to the deck's tran stop: an IF tone of GAIN times the
 # incident amplitude (or of OHMS times the test current) on the deck's LO, with
-# LO feedthrough and an offset that the window must reject.
+# LO feedthrough and an offset that the window must reject. The feedthrough is
+# kept to 1 mV, since two IF periods hold no whole number of LO periods. The
+# extracted core leaves a few uV at the LO between the IF pins, and some 40 uV
+# at twice the LO.
 FAKE_MIXER = """
 value = lambda text: float(text.replace("g", "e9").replace("n", "e-9"))
 stop = value([line.split()[2] for line in deck.splitlines() if line.startswith("tran ")][0])
@@ -147,7 +150,7 @@ with open("if_wave", "w") as handle:
     for step in range(int(round(stop / 20e-12)) + 1):
         time = step * 20e-12
         wave = (amplitude * math.cos(2 * math.pi * if_freq * time + 0.3) + 0.004
-                + 0.01 * math.sin(2 * math.pi * value(params["lo_freq"]) * time))
+                + 1e-3 * math.sin(2 * math.pi * value(params["lo_freq"]) * time))
         handle.write(f"{{time: .8e}}  {{wave: .8e}}\\n")
 """
 
@@ -161,21 +164,30 @@ def fake_mixer(tmp_path, monkeypatch, gain=7.5, ohms=150.0, body=None):
     return run
 
 
-@pytest.mark.parametrize("rf_freq, lo_freq", [(2.402e9, 2.382e9), (2.480e9, 2.460e9),
-                                              (2.444e9, 2.442e9)])
-def test_circuit_gain_on_its_lo(signoff_env, tmp_path, monkeypatch, rf_freq, lo_freq):
+@pytest.mark.parametrize("rf_freq, lo_freq, stop", [(2.402e9, 2.382e9, 200e-9),
+                                                    (2.480e9, 2.460e9, 200e-9),
+                                                    (2.444e9, 2.442e9, 600e-9)])
+def test_circuit_gain_on_its_lo(signoff_env, tmp_path, monkeypatch, rf_freq, lo_freq, stop):
     run = fake_mixer(tmp_path, monkeypatch)
     gain = model.circuit_gain(str(run), "mixing_edge", 3, rf_freq, lo_freq)
     assert gain == pytest.approx(20 * math.log10(7.5), abs=1e-3)
 
     # The mixing deck carries the code, the tone, the LO and the -40 dBm EMF,
-    # and the whole 600 ns record is kept under the run's name.
+    # and the record of two periods of a 20 MHz IF, or one of a 2 MHz IF, is
+    # kept under the run's name.
     deck = (run / "mixing_edge.sp").read_text()
     assert f"lo_freq={lo_freq:.6g}" in deck and f"rf_freq={rf_freq:.6g}" in deck
     assert ".param code=3 rf_amp=0.00632456 " in deck
-    assert "tran 5p 600n 0 5p" in deck
+    assert f"tran 1e-11 {stop:.12g} 0 1e-11" in deck.splitlines()
     assert not (run / "if_wave").exists()
-    assert meas.read_wrdata(run / "mixing_edge_wave", 2)[-1, 0] == pytest.approx(600e-9)
+    assert meas.read_wrdata(run / "mixing_edge_wave", 2)[-1, 0] == pytest.approx(stop)
+
+
+def test_circuit_gain_record_cut_short_fails(signoff_env, tmp_path, monkeypatch):
+    short = FAKE_MIXER.format(gain=7.5, ohms=150.0).replace("stop = value(", "stop = 0.9 * value(")
+    run = fake_mixer(tmp_path, monkeypatch, body=short)
+    with pytest.raises(MeasureError, match="outside the record"):
+        model.circuit_gain(str(run), "mixing", 3, 2.462e9, 2.442e9)
 
 
 def test_circuit_gain_tells_a_factor_of_two(signoff_env, tmp_path, monkeypatch):
@@ -198,7 +210,7 @@ def test_commutation_runs_two_if_periods(signoff_env, tmp_path, monkeypatch):
     run = fake_mixer(tmp_path, monkeypatch, ohms=150.0)
     assert model.commutation_transimpedance(str(run), 3, 0.5e-3) == pytest.approx(150.0, rel=1e-3)
     deck = (run / "commutation.sp").read_text()
-    assert "tran 5e-12 2e-07 0 5e-12" in deck.splitlines()
+    assert "tran 1e-11 2e-07 0 1e-11" in deck.splitlines()
     assert "drain_amp=0.0005 drain_freq=2.462e+09" in deck
 
 
@@ -252,45 +264,68 @@ def test_band_bench_fails_with_a_failed_edge(monkeypatch, capsys, tmp_path):
     assert "gain_error_db" not in capsys.readouterr().out
 
 
-def test_gain_bench_holds_both_ifs_on_one_lo(monkeypatch, capsys, tmp_path):
-    fake_calibration(monkeypatch)
+def fake_gains(monkeypatch, circuit, modelled):
+    """circuit_gain and model_gain from tables by RF, with every call kept."""
     runs, models = [], []
 
     def circuit_gain(folder, name, code, rf_freq, lo_freq):
         runs.append((name, code, rf_freq, lo_freq))
-        return {2.462e9: 22.6, 2.444e9: 22.9}[rf_freq]
+        return circuit[rf_freq]
 
     def model_gain(folder, name, values, rf_freq, lo_freq):
         models.append((name, values["a1"], rf_freq, lo_freq))
-        return {2.462e9: 22.5, 2.444e9: 23.5}[rf_freq]
+        return modelled[rf_freq]
 
     monkeypatch.setattr(model, "circuit_gain", circuit_gain)
     monkeypatch.setattr(model, "model_gain", model_gain)
+    return runs, models
+
+
+def test_gain_bench_at_20mhz(monkeypatch, capsys, tmp_path):
+    fake_calibration(monkeypatch)
+    runs, models = fake_gains(monkeypatch, {2.462e9: 22.6}, {2.462e9: 22.5})
     assert model.gain(str(tmp_path)) == 0
     printed = figures(capsys.readouterr().out)
 
-    assert runs == [("mixing", 3, 2.462e9, 2.442e9), ("mixing_2mhz", 3, 2.444e9, 2.442e9)]
-    assert models == [("model", pytest.approx(0.0397 + 0.0545 * 0.775), 2.462e9, 2.442e9),
-                      ("model_2mhz", pytest.approx(0.0397 + 0.0545 * 0.55), 2.444e9, 2.442e9)]
+    # One circuit run and one model run, at the calibration tone
+    assert runs == [("mixing", 3, 2.462e9, 2.442e9)]
+    assert models == [("model", pytest.approx(0.0397 + 0.0545 * 0.775), 2.462e9, 2.442e9)]
     assert printed["gain_error_db"] == pytest.approx(0.1)
-    assert printed["gain_error_2mhz_db"] == pytest.approx(0.6)
     assert printed["cg_db"] == pytest.approx(22.6)
-    assert printed["cg_2mhz_db"] == pytest.approx(22.9)
     assert printed["commutation"] == pytest.approx(0.17)
+    assert not any("2mhz" in name for name in printed)
 
 
-def test_gain_bench_fails_with_a_failed_run(monkeypatch, capsys, tmp_path):
+@pytest.mark.parametrize("circuit_db, model_db, error", [(22.9, 23.5, 0.6), (23.5, 22.9, 0.6),
+                                                         (21.0, 22.0, 1.0)])
+def test_product_bench_on_the_calibration_lo(monkeypatch, capsys, tmp_path, circuit_db, model_db,
+                                             error):
+    fake_calibration(monkeypatch)
+    runs, models = fake_gains(monkeypatch, {2.444e9: circuit_db}, {2.444e9: model_db})
+    assert model.product(str(tmp_path)) == 0
+    printed = figures(capsys.readouterr().out)
+
+    # The 2 MHz IF on the calibration LO, with a1 read at 2.444 GHz
+    assert runs == [("mixing", 3, 2.444e9, 2.442e9)]
+    assert models == [("model", pytest.approx(0.0397 + 0.0545 * 0.55), 2.444e9, 2.442e9)]
+    assert printed["cg_db"] == pytest.approx(circuit_db)
+    assert printed["model_cg_db"] == pytest.approx(model_db)
+    assert printed["gain_error_db"] == pytest.approx(error)
+    assert printed["trim_code"] == 3
+    assert printed["trim_error_pct"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("bench", ["gain", "product"])
+def test_gain_benches_fail_with_a_failed_run(monkeypatch, capsys, tmp_path, bench):
     fake_calibration(monkeypatch)
 
     def circuit_gain(folder, name, code, rf_freq, lo_freq):
-        if name == "mixing_2mhz":
-            raise MeasureError("mixing_2mhz: no output if_wave")
-        return 22.6
+        raise MeasureError("mixing: no output if_wave")
 
     monkeypatch.setattr(model, "circuit_gain", circuit_gain)
     monkeypatch.setattr(model, "model_gain", lambda folder, name, values, rf, lo: 22.5)
-    with pytest.raises(MeasureError, match="mixing_2mhz"):
-        model.gain(str(tmp_path))
+    with pytest.raises(MeasureError, match="mixing"):
+        model.MODES[bench](str(tmp_path))
     assert capsys.readouterr().out == ""
 
 

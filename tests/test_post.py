@@ -258,12 +258,30 @@ def test_supply_garbled(tmp_path, bench):
     failed(run_post(tmp_path, bench))
 
 
-@pytest.mark.parametrize("bench", ["idd", "pd"])
-def test_supply_record_too_short(tmp_path, bench):
-    inside = SUPPLY_TIME <= 180e-9
+def test_idd_reads_its_own_window(tmp_path):
+    # The idd deck stops at 91 ns, and a later change of current is not read.
+    current = supply_current(1.83e-3, 0.9e-3, 6e-3) + np.where(SUPPLY_TIME > 91e-9, 0.5e-3, 0)
+    inside = SUPPLY_TIME <= 91e-9
+    write_record(tmp_path / "supply", SUPPLY_TIME[inside], current[inside])
+    write_record(tmp_path / "if_levels", SUPPLY_TIME[inside], np.full(inside.sum(), 0.9),
+                 np.full(inside.sum(), 0.9))
+    assert figures(run_post(tmp_path, "idd"))["idd_ma"] == pytest.approx(1.83, rel=1e-4)
+
+
+def test_pd_reads_from_100ns(tmp_path):
+    current = supply_current(0.74e-6, 0.5e-6, 40e-6) + np.where(SUPPLY_TIME < 99e-9, 3e-6, 0)
+    write_record(tmp_path / "supply", SUPPLY_TIME, current)
+    assert figures(run_post(tmp_path, "pd")) == {"ipd_ua": pytest.approx(0.74, rel=1e-4)}
+
+
+@pytest.mark.parametrize("bench, stop", [("idd", 90e-9), ("pd", 180e-9)])
+def test_supply_record_too_short(tmp_path, bench, stop):
+    inside = SUPPLY_TIME <= stop
     current = supply_current(1.83e-3, 0.9e-3, 0)
     write_record(tmp_path / "supply", SUPPLY_TIME[inside], current[inside])
-    failed(run_post(tmp_path, bench))
+    write_record(tmp_path / "if_levels", SUPPLY_TIME, np.full(SUPPLY_TIME.size, 0.9),
+                 np.full(SUPPLY_TIME.size, 0.9))
+    assert "outside the record" in failed(run_post(tmp_path, bench))
 
 
 @pytest.mark.parametrize("bench", ["idd", "pd"])

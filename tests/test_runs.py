@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -395,3 +396,67 @@ def test_usage(arguments):
     result = run_script(*arguments)
     assert result.returncode == 2
     assert "Usage" in result.stderr
+
+
+# TIMES
+
+def timed_run(folder, bench, where, start, seconds, log="post.log", text="x = 1\n"):
+    """A run folder whose deck was written at start and its last log seconds later."""
+    run = folder / "spec" / bench / where
+    run.mkdir(parents=True, exist_ok=True)
+    for name, stamp, body in (("deck.sp", start, "x\n"), ("run.log", start + seconds / 2, "x\n"),
+                              (log, start + seconds, text)):
+        (run / name).write_text(body)
+        os.utime(run / name, (stamp, stamp))
+
+
+def test_times_table(tmp_path):
+    timed_run(tmp_path, "cg", "tt", 1000.0, 300.0, "command.log", "cg_db = 20\ncpu_s = 250.4\n")
+    timed_run(tmp_path, "cg", "ff_hot", 5000.0, 120.0, "command.log", "cpu_s = 99.6\n")
+    timed_run(tmp_path, "idd", "tt_sample_1", 2000.0, 90.0)
+    timed_run(tmp_path, "idd", "tt_sample_2", 2100.0, 110.0)
+    timed_run(tmp_path, "idd", "ss_hot", 100.0, 70.0)
+    result = run_script("times", str(tmp_path))
+    header, rows = table_rows(result)
+    assert header == ["bench", "tt", "ss_hot", "ff_hot", "total", "seconds"]
+
+    # A command bench's printed CPU time stands over its wall time, samples of
+    # a corner add up, the longest bench comes first, and a bench that did not
+    # run at a corner shows a dash.
+    assert list(rows) == ["cg", "idd", "all"]
+    assert rows["cg"] == ["250", "-", "100", "350", "cpu"]
+    assert rows["idd"] == ["200 (2 runs)", "70", "-", "270", "wall"]
+    assert rows["all"] == ["620"]
+    assert "cpu_s" in result.stdout.split("\n\n")[1]
+
+
+def test_times_orders_by_total(tmp_path):
+    timed_run(tmp_path, "cg", "tt", 1000.0, 10.0)
+    timed_run(tmp_path, "pd", "tt", 1000.0, 30.0)
+    _, rows = table_rows(run_script("times", str(tmp_path)))
+    assert list(rows) == ["pd", "cg", "all"]
+
+
+def test_times_reads_nested_files(tmp_path):
+    timed_run(tmp_path, "model", "tt", 1000.0, 60.0)
+    late = tmp_path / "spec" / "model" / "tt" / "sub" / "wave"
+    late.parent.mkdir()
+    late.write_text("x\n")
+    os.utime(late, (1500.0, 1500.0))
+    assert runs.bench_seconds(tmp_path) == {"model": {"tt": (1, 500.0, "wall")}}
+
+
+@pytest.mark.parametrize("make", ["nothing", "empty_spec", "one_file", "garbled_cpu"])
+def test_times_fail(tmp_path, make):
+    if make != "nothing":
+        (tmp_path / "spec").mkdir()
+    if make == "one_file":
+        run = tmp_path / "spec" / "cg" / "tt"
+        run.mkdir(parents=True)
+        (run / "command.log.cmd").write_text("x\n")
+    if make == "garbled_cpu":
+        timed_run(tmp_path, "cg", "tt", 1000.0, 10.0, "command.log", "cpu_s = fast\n")
+    result = run_script("times", str(tmp_path))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "runs.py:" in result.stderr

@@ -43,22 +43,6 @@ DECK = ("title\n.param code=4\n.control\nset num_threads=1\nsave v(if_p) v(if_n)
         "tran 5p 600n 0 5p\nlet vif = v(if_p) - v(if_n)\nwrdata if_wave vif\n.endc\n.end\n")
 
 
-def test_transient_rewrites_the_tran_line():
-    lines = sweeps.transient(DECK, 2.5e-12, 2.1e-6).splitlines()
-    assert lines[5] == "tran 2.5e-12 2.1e-06 0 2.5e-12"
-    assert lines[:5] + lines[6:] == DECK.splitlines()[:5] + DECK.splitlines()[6:]
-
-
-@pytest.mark.parametrize("deck, step, stop", [
-    (DECK, 5e-12, 5e-12), (DECK, 0, 600e-9), (DECK, 600e-9, 5e-12),
-    (DECK.replace("tran 5p", "* tran 5p"), 5e-12, 600e-9),
-    (DECK.replace(".endc", "tran 1p 1n\n.endc"), 5e-12, 600e-9),
-])
-def test_transient_fails(deck, step, stop):
-    with pytest.raises(MeasureError):
-        sweeps.transient(deck, step, stop)
-
-
 def test_quad_probes():
     lines = sweeps.with_quad_probes(DECK).splitlines()
     probe = "@m.xdut.xfrontend.xcore.xm9.msky130_fd_pr__pfet_01v8_lvt[id]"

@@ -180,7 +180,7 @@ def run_two_tone(tmp_path, iip3=-15.0, extra=""):
 def test_two_tone_mode(tmp_path, iip3):
     result, run = run_two_tone(tmp_path, iip3)
     values = figures(result)
-    assert list(values) == ["trim_code", "iip3_dbm", "if_fundamental_mv", "if_im3_uv"]
+    assert list(values) == ["trim_code", "iip3_dbm", "if_fundamental_mv", "if_im3_uv", "cpu_s"]
     assert values["trim_code"] == 3
     assert values["iip3_dbm"] == pytest.approx(iip3, abs=0.1)
     amplitude = meas.dbm_to_amplitude(-45.0)
