@@ -38,6 +38,8 @@ CHARACTERISTICS = (
     ("Power-down current", "pd high, LO running", "pd", "ipd_ua", "uA", "<= 2"),
     ("Enable time", "pd falling to 2 % of the final supply current", "enable", "settle_us",
      "us", "<= 2"),
+    ("Supply current at the end of the enable run", "pd low, LO running", "enable",
+     "final_ma", "mA", ">= 1.2"),
     ("CMFB phase margin", "worse of 1 pF differential and 2 pF a pin", "cmfb_loop", "pm_deg",
      "deg", ">= 60"),
     ("IF common mode", "LO running, no RF", "idd", "if_cm_v", "V", ""),
@@ -53,6 +55,9 @@ SAMPLED = (
     ("Supply current", "8 mismatch samples at tt", "idd", "idd_ma", "mA", "<= 2.5"),
     ("IF offset", "8 mismatch samples at tt", "idd", "if_offset_mv", "mV", ""),
 )
+# The benches the tables read. Others in a run (the bias block's own benches, which
+# simulate no core) are left out.
+USED = {row[2] for row in CHARACTERISTICS + SAMPLED} | {"trim"}
 
 
 # RUNS
@@ -62,6 +67,8 @@ def collect(labelled):
     found = {}
     for label, folder in labelled:
         for bench, wheres in runs.run_figures(folder).items():
+            if bench not in USED:
+                continue
             for where, values in wheres.items():
                 key = (bench, where)
                 if key in found:

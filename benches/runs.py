@@ -53,33 +53,35 @@ def _natural(text):
             for index, part in enumerate(parts)]
 
 
-def run_figures(folder):
-    """Figures by bench, then by run (corner, sample or --at point), of a signoff sim folder."""
+def run_folders(folder):
+    """(bench, run name, run folder) of every run in a signoff folder, in order."""
     spec = os.path.join(folder, "spec")
     if not os.path.isdir(spec):
         raise meas.MeasureError(f"{folder}: no spec folder, so no signoff sim run")
-    benches = {}
     for bench in sorted(os.listdir(spec)):
         bench_folder = os.path.join(spec, bench)
         if not os.path.isdir(bench_folder):
             continue
-        runs = {}
         for where in sorted(os.listdir(bench_folder), key=_natural):
             run = os.path.join(bench_folder, where)
-            if not os.path.isdir(run):
-                continue
-            logs = [os.path.join(run, log) for log in LOGS
-                    if os.path.exists(os.path.join(run, log))]
-            if not logs:
-                raise meas.MeasureError(f"{run}: no log")
-            values = {}
-            for log in logs:
-                values.update(log_figures(log))
-            if not values:
-                raise meas.MeasureError(f"{run}: the run printed no figures")
-            runs[where] = values
-        if runs:
-            benches[bench] = runs
+            if os.path.isdir(run):
+                yield bench, where, run
+
+
+def run_figures(folder):
+    """Figures by bench, then by run (corner, sample or --at point), of a signoff sim folder."""
+    benches = {}
+    for bench, where, run in run_folders(folder):
+        logs = [os.path.join(run, log) for log in LOGS
+                if os.path.exists(os.path.join(run, log))]
+        if not logs:
+            raise meas.MeasureError(f"{run}: no log")
+        values = {}
+        for log in logs:
+            values.update(log_figures(log))
+        if not values:
+            raise meas.MeasureError(f"{run}: the run printed no figures")
+        benches.setdefault(bench, {})[where] = values
     if not benches:
         raise meas.MeasureError(f"{folder}: no bench runs")
     return benches
@@ -263,30 +265,19 @@ def run_seconds(run):
 
 def bench_seconds(folder):
     """(runs, seconds, kind) by bench, then by corner with its samples added, of a run folder."""
-    spec = os.path.join(folder, "spec")
-    if not os.path.isdir(spec):
-        raise meas.MeasureError(f"{folder}: no spec folder, so no signoff run")
-    benches = {}
-    for bench in sorted(os.listdir(spec)):
-        bench_folder = os.path.join(spec, bench)
-        if not os.path.isdir(bench_folder):
-            continue
-        corners = {}
-        for where in os.listdir(bench_folder):
-            run = os.path.join(bench_folder, where)
-            if not os.path.isdir(run):
-                continue
-            match = SAMPLE.match(where)
-            corner = match.group(1) if match else where
-            seconds, kind = run_seconds(run)
-            count, total, kinds = corners.get(corner, (0, 0.0, set()))
-            corners[corner] = (count + 1, total + seconds, kinds | {kind})
-        if corners:
-            benches[bench] = {corner: (count, total, "+".join(sorted(kinds)))
-                              for corner, (count, total, kinds) in corners.items()}
-    if not benches:
+    found = {}
+    for bench, where, run in run_folders(folder):
+        match = SAMPLE.match(where)
+        corner = match.group(1) if match else where
+        seconds, kind = run_seconds(run)
+        corners = found.setdefault(bench, {})
+        count, total, kinds = corners.get(corner, (0, 0.0, set()))
+        corners[corner] = (count + 1, total + seconds, kinds | {kind})
+    if not found:
         raise meas.MeasureError(f"{folder}: no bench runs")
-    return benches
+    return {bench: {corner: (count, total, "+".join(sorted(kinds)))
+                    for corner, (count, total, kinds) in corners.items()}
+            for bench, corners in found.items()}
 
 
 def times(folder):

@@ -11,6 +11,9 @@ with the command and the commit.
 Every mixing sweep runs the whole circuit as the cg bench does: the trim
 search over the eight codes, then a transient with the picked code, a 5 ps
 maximum step and a measurement window of whole IF periods after 100 ns.
+The sweeps keep the 5 ps step at which they were recorded. The sign-off
+benches moved to a 10 ps step on commit 18d8839, and ``make step`` now
+compares that step with 5 ps (Corners and margins, section CI time).
 The core is extracted from its layout (capacitance only), and the bias
 block, the IF load and the coils come from their schematics. The quad
 currents of the two-tone sweep are the only exception. They are read by
@@ -108,7 +111,11 @@ and once at 2.5 ps.
      - 326 s
 
 Halving the step moves the gain by -0.004 dB, so the 5 ps step of the
-benches is kept.
+benches was kept. That run is the record of commit 1f5a18f, when the
+benches ran at 5 ps. The benches have run at 10 ps since commit 18d8839,
+where ``make step`` runs 10 ps against 5 ps; it was not rerun, and the
+comparison of the two steps at tt on the redrawn core is in Corners and
+margins, section CI time.
 
 Two-tone level sweep
 --------------------

@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan (cases 1 to 12), and again on the first cut's
 netlist before the core was drawn (cases 13 to 24), and a third time on
 the drawn core and the plan beyond the specification (cases 25 to 35, of
-which 32 to 35 belong to the I/Q variant and get their rows with it). Our
+which 32 to 35 belong to the I/Q variant and get their rows with it),
+and a fourth time on the redrawn core and the plan for the stack bias over
+temperature (cases 36 to 45, of which 40 and 44 come with ``make rc`` at
+the kit's resistance corners). Our
 own reading of the plan added case P1. Each row gives the failing case, its severity, what the
 design does about it and the test or run that covers it.
 
@@ -384,7 +387,7 @@ core's figures are from ``make paths`` and ``make rc`` on aae1a80.
      - medium
      - Rows model_agreement_2mhz and model_agreement_band, the model driven
        from its calibration parameters at 2 MHz IF and at the band edges.
-     - Both rows at every corner (bench model and model_band).
+     - Both rows at every corner (benches product_if and model_band).
    * - 31
      - An undecided sign of a3 was taken compressive, which let the
        starved-quad fault pass at ss_hot.
@@ -539,6 +542,107 @@ of power-down current at ff_hot with 14 nA from the new devices, the
 24.1 uA that the reference draws at tt, and lower intrinsic noise on irep
 (58 against 70 pA/sqrt(Hz) at 2 MHz).
 
+Review of the redrawn core and of the bias plan
+-----------------------------------------------
+
+The fourth review read the redrawn core of 592663f and the plan for a
+stack bias that follows temperature (cases 36 to 45). Cases 40 and 44
+belong to ``make rc`` at the kit's resistance corners and get their rows
+with it. Where a case's run comes with that work, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 36
+     - The path budgets counted the devices' own diffusion contacts (185 ohm
+       a contact on n diffusion in Magic's tech file), which no wiring can
+       meet.
+     - medium
+     - Budgets on the wiring, with the diffusion contacts shorted. Not
+       built yet: ``make paths`` still reports the whole path only, and
+       core_paths stays in signoff/pending with its figures from aae1a80.
+     - ``make paths`` with both columns, to come with ``make rc`` at the
+       resistance corners.
+   * - 37
+     - A window of 2.0 to 2.4 % for every trim step is out of a binary
+       array's reach.
+     - low
+     - The window is dropped. Each corner ends within half its local step
+       and off codes 0 and 7: within 0.45 % on codes 1 to 6 at the five corners (CI
+       18d8839), within 0.89 % on codes 1 to 6 at the crossings
+       (crossings 18d8839).
+     - Row tank_resonance at every corner; ``make crossings``.
+   * - 38
+     - NF with wire and gate resistance 6.32 dB at ff_hot (make rc on
+       592663f), 0.16 dB of margin on capacitance alone; a fixed stack
+       current loses gm/Id at the hot corners.
+     - high
+     - A delta-VGS reference across a res_high_po resistor sets 0.60 of
+       the replica's reference current at tt, mixed with the fixed copy of
+       iref (circuits/rxfe_bias.sp). The NF on capacitance alone at ff_hot
+       is 4.85 dB (CI 18d8839). The supply is 2.153 mA at tt against
+       2.166 mA on 592663f, and at most 2.677 mA over the five corners
+       (idd 18d8839) and 2.565 mA over the crossings (crossings 18d8839),
+       under the 2.8 mA of the hot corners. The NF with resistance is not
+       yet rerun, so rc_shift stays in signoff/pending.
+     - idd at every corner and crossing; ``make rc`` at the five corners,
+       to come with the resistance corners.
+   * - 39
+     - A delta-VGS/R current barely rises at ss_hot, where the resistor
+       sits at its high corner, so the bias does not repair the NF there.
+     - high
+     - As planned, ss_hot is left to the layout and the stack devices:
+       irep there is 192.4 uA against 195.8 uA at tt (headroom 18d8839,
+       schematic) and the NF on capacitance alone 5.23 dB (CI
+       18d8839), aim_nf in signoff/pending.
+     - ``make rc`` at ss_hot, to come with the resistance corners.
+   * - 41
+     - The vb_r loop's stability and the bias start-up were in no CI row,
+       and the enable row passed a stack that never started.
+     - high
+     - Locked rows bias_loop_stability, bias_startup and
+       enable_final_current, each with tests of its measurement
+       (tests/test_post.py). At the five
+       corners the least phase margin is 65.9 degrees, the start-up
+       time 0 after both ramps and the least final supply 1.74 mA
+       (CI 18d8839).
+     - Those rows at every corner.
+   * - 42
+     - A new reference adds its own mismatch, about 0.06 mA of sigma on the
+       stack, which would take the largest of eight samples near 2.54 mA.
+     - high
+     - PMOS mirrors of 32/8 um, xtn and xnr2 at 16/4 um, xtres 2.85 um
+       wide. Over 30 samples sigma(I)/I is 0.43 % for the branch and
+       1.26 % for the share at rsum (CI 18d8839). The largest of
+       eight samples at tt is 2.375 mA (CI 18d8839) and the mean
+       plus three sigma of 30 samples 2.436 mA (mismatch 18d8839).
+     - Rows temperature_reference_mismatch, temperature_share_mismatch and
+       supply_current; ``make mismatch``.
+   * - 43
+     - The pd clamps hold the reference in the zero state that a start-up
+       detector looks for, so an ungated injector would conduct into the
+       pd pull-up.
+     - medium
+     - The detector's pull-up and the injector are both switched off by pd.
+       The power-down current is at most 0.35 uA, at ff_hot (CI 18d8839).
+     - Row pd_current at every corner.
+   * - 45
+     - CI was to come under 30 minutes before rxfe_iq.toml adds about
+       eight.
+     - medium
+     - The gain runs stop after whole IF periods, the mixing transients
+       step at 10 ps, product_if carries the model's 2 MHz comparison, and
+       the two configurations run side by side with the tests beside them
+       (Corners and margins, section CI time). .ci/run took 1174 s on a
+       clean clone of 18d8839.
+     - .ci/run wall time, printed at its end.
+
 Runs
 ----
 
@@ -581,6 +685,20 @@ the core's tank) in CI. The labels above name these runs:
    * - model 06c91d6
      - ``signoff sim signoff/rxfe.toml model model_iip3`` at the five
        corners on 06c91d6, extracted core (Behavioural model)
+   * - CI 18d8839
+     - ``signoff run`` on signoff/rxfe.toml and signoff/rxfe_core.toml in
+       .ci/run on a clean clone of 18d8839, extracted core (README,
+       datasheet and Corners and margins)
+   * - sign-off e7a8b71
+     - ``signoff run signoff/rxfe.toml`` on e7a8b71 at a 5 ps step, the run
+       before the CI-time changes (Corners and margins, section CI time)
+   * - idd 18d8839
+     - ``signoff sim signoff/rxfe.toml idd --samples 0`` at the five
+       corners on 18d8839, extracted core
+   * - crossings, mismatch 18d8839
+     - ``make crossings`` and ``make mismatch`` on 18d8839, extracted core
+   * - headroom, bias-loop 18d8839
+     - ``make headroom`` and ``make bias-loop`` on 18d8839, schematic
 
 ``make review`` runs quad_lo at every corner on the schematic and cg and
 cg_small at tt and ss_cold. ``make crossings`` ran on 0b35628 and is

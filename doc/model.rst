@@ -110,10 +110,16 @@ parameter file (model.par) in its run folder and runs the model there.
        transistor figure), im3_angle_cos (row im3_angle_cos), a3_over_a1
    * - model
      - trim, stack .ac and .noise, IF load .ac, the commutation transient,
-       the whole circuit's gain at 20 MHz and at 2 MHz IF and -40 dBm, then
-       the model with the same tones
-     - gain_error_db (row model_agreement), gain_error_2mhz_db (row
-       model_agreement_2mhz), cg_db, model_cg_db
+       the whole circuit's gain at 20 MHz IF and -40 dBm, then the model
+       with the same tone
+     - gain_error_db (row model_agreement), cg_db, model_cg_db
+   * - product_if
+     - the same blocks, then the whole circuit and the model at the 2 MHz
+       product IF on the calibration LO. The circuit's gain here is the one
+       that rows function and function_typical read, so the 600 ns run is
+       made once (since commit 18d8839; the model bench ran it again before)
+     - cg_db (rows function, function_typical), gain_error_db (row
+       model_agreement_2mhz), model_cg_db
    * - model_band
      - the same blocks, then the whole circuit and the model at 20 MHz IF
        with the RF at 2.402 and 2.480 GHz and the LO 20 MHz below each
@@ -132,7 +138,10 @@ transconductance falls from 43.8 to 39.9 mS there. These figures are from
 ``signoff sim signoff/rxfe.toml model model_band model_iip3`` at the five
 corners on 4eca0fa with the benches of e0cf25e (extracted first drawing).
 The commutation transient runs 200 ns and is read over 100 to 200 ns, which
-at tt reads within 0.0015 dB of the 600 ns record.
+at tt reads within 0.0015 dB of the 600 ns record. Since commit 18d8839 the
+gain runs at 20 MHz IF stop after the same two IF periods, and every
+transient runs at a 10 ps maximum step (Corners and margins, section CI
+time, gives the figures before and after).
 
 In model_iip3 the commutation comes from the two-tone's own fundamental,
 which the intercept does not depend on. The model runs at -40 dBm a tone,

@@ -85,6 +85,26 @@ def test_runs_merge_by_bench(tmp_path):
     assert line.rstrip().endswith("| b |")
 
 
+def test_benches_the_tables_do_not_read_are_left_out(tmp_path):
+    full_run(tmp_path)
+    for corner in CORNERS:
+        run = tmp_path / "spec" / "bias_loop" / corner
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("pm_deg = 65\n")
+        (run / "cells.spice").write_text("* rxfe_bias alone\n.subckt rxfe_bias a b\n.ends\n")
+    found = datasheet.collect([("run", str(tmp_path))])
+    assert not any(bench == "bias_loop" for bench, _ in found)
+    assert any("Conversion gain" in line for line in datasheet.characteristics(found))
+
+
+def test_a_used_bench_without_the_core_fails(tmp_path):
+    full_run(tmp_path)
+    (tmp_path / "spec" / "cg" / "tt" / "cells.spice").write_text(
+        "* rxfe_bias alone\n.subckt rxfe_bias a b\n.ends\n")
+    with pytest.raises(MeasureError, match="no rxfe_core"):
+        datasheet.collect([("run", str(tmp_path))])
+
+
 def test_garbled_log_fails(tmp_path):
     full_run(tmp_path)
     (tmp_path / "spec" / "cg" / "tt" / "run.log").write_text("cg_db = 2x\n")
