@@ -23,7 +23,6 @@ import meas
 import post
 
 TABLE = "sweep.csv"
-SETTLE = conversion.WINDOW[0]
 SHORTEST_WINDOW = conversion.WINDOW[1] - conversion.WINDOW[0]
 STOP = conversion.WINDOW[1]
 STEP = 5e-12                               # the step the sweeps were recorded at, half the benches'
@@ -73,13 +72,6 @@ def with_quad_probes(text):
     lines = lines[:ends[0]] + added + lines[ends[0]:]
     lines[saves[0]] += " " + " ".join(probes)
     return "\n".join(lines) + "\n"
-
-
-def whole_window(freq, shortest=SHORTEST_WINDOW):
-    """Shortest window of whole periods of freq that is at least shortest long."""
-    if not (math.isfinite(freq) and math.isfinite(shortest)) or freq <= 0 or shortest <= 0:
-        raise meas.MeasureError(f"no window of {shortest:g} s for {freq:g} Hz")
-    return math.ceil(shortest * freq * (1 - 1e-9)) / freq
 
 
 # FIGURES
@@ -380,14 +372,13 @@ def compression(folder, kind):
 
 def gain_if(folder, kind):
     if_freq = from_at("if_mhz") * 1e6
-    window = whole_window(if_freq)
+    start, stop = conversion.gain_window(if_freq, SHORTEST_WINDOW)
     code, _ = conversion.trim_search(folder)
     level = conversion.DEFAULT_LEVEL_DBM
-    t, y, seconds = mixing(folder, "mixing", code, post.LO_FREQ + if_freq, level,
-                           stop=SETTLE + window)
-    gain = conversion_gain(t, y, if_freq, level, SETTLE, SETTLE + window)
+    t, y, seconds = mixing(folder, "mixing", code, post.LO_FREQ + if_freq, level, stop=stop)
+    gain = conversion_gain(t, y, if_freq, level, start, stop)
     write_table(os.path.join(folder, TABLE), ["if_mhz", "cg_db", "netlist", "record_ns", "cpu_s"],
-                [[if_freq / 1e6, gain, kind, (SETTLE + window) * 1e9, seconds]])
+                [[if_freq / 1e6, gain, kind, stop * 1e9, seconds]])
     post.emit("trim_code", code)
     post.emit("cg_db", gain)
     post.emit("cpu_s", seconds)
@@ -396,12 +387,12 @@ def gain_if(folder, kind):
 
 def band(folder, kind):
     rf_freq = from_at("rf_ghz") * 1e9
-    window = whole_window(BAND_IF)
+    start, stop = conversion.gain_window(BAND_IF, SHORTEST_WINDOW)
     code, _ = conversion.trim_search(folder)
     level = conversion.DEFAULT_LEVEL_DBM
     t, y, seconds = mixing(folder, "mixing", code, rf_freq, level, lo_freq=rf_freq - BAND_IF,
-                           stop=SETTLE + window)
-    gain = conversion_gain(t, y, BAND_IF, level, SETTLE, SETTLE + window)
+                           stop=stop)
+    gain = conversion_gain(t, y, BAND_IF, level, start, stop)
     write_table(os.path.join(folder, TABLE), ["rf_ghz", "cg_db", "lo_ghz", "netlist", "cpu_s"],
                 [[rf_freq / 1e9, gain, (rf_freq - BAND_IF) / 1e9, kind, seconds]])
     post.emit("trim_code", code)

@@ -29,7 +29,7 @@ xppu vb_p pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 
 * out of the replica current, and xnr3 sinks the 1.1 uA of xrload that biases xrcg.
 xrref rda vb_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS unit, 20 uA
 xrcas rsum rsh rda vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ puts rda within 8 mV of V(irep) at the slow corners
-xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18   $ fixed share, 6.4 uA
+xnr1 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=2 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18   $ fixed share, 6.4 uA, 0.7 of an NMOS unit
 xnr2 rsum tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ share that follows temperature, 12.5 uA at tt
 xnr3 rsum vb_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=12.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.9 uA, xrload plus what the units lose at 0.44 V of VDS
 xrcg vb_r rgate rsum vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.1 uA; lvt, so rgate stays low and xrload keeps its VSD
@@ -80,7 +80,7 @@ xtb7 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58
 xtb8 tb ta tr vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xtres tr vss vss sky130_fd_pr__res_high_po w=2.85 l=110   $ 12.7 k, 80 mV at 6.3 uA
 xtpb tb tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 256 um2; a mirror error moves the current by half as much, over ln 8
-xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtpa ta tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ equal to xtpb, so xta runs at the branch current
 xtpo tn tb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58   $ twice the branch current, 12.7 uA
 xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ reference of xnr2, both at low VDSAT for the 0.44 V on rsum
 * The reference has a zero-current state, which power-down holds it in. xtsd
@@ -90,8 +90,8 @@ xtn tn tn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58
 xtsp1 tsp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two long devices, 0.4 uA at ss_cold to 1.2 uA at ff_cold
 xtsp2 tst pd tsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsd tst ta vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ holds tst near vss while the reference runs
-xtsq tst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtsi tb tst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ injector
+xtsq tst pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds xtsi's gate low in power-down
+xtsi tb tst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ injector, least size: it only has to turn the mirror on
 xtpd ta pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 xtpu tb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds only leakage
 

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+import conversion
 import meas
 import sweeps
 from meas import MeasureError
@@ -61,15 +62,17 @@ def test_quad_probes_need_save_and_endc(deck):
 
 @pytest.mark.parametrize("freq, window", [(20e6, 500e-9), (2e6, 500e-9), (0.5e6, 2e-6),
                                           (5e6, 600e-9), (15e6, 8 / 15e6), (1e6, 1e-6)])
-def test_whole_window(freq, window):
-    assert sweeps.whole_window(freq) == pytest.approx(window, rel=1e-12)
-    assert sweeps.whole_window(freq) * freq == pytest.approx(round(window * freq), abs=1e-9)
+def test_sweep_window(freq, window):
+    start, stop = conversion.gain_window(freq, sweeps.SHORTEST_WINDOW)
+    assert start == conversion.WINDOW[0]
+    assert stop - start == pytest.approx(window, rel=1e-12)
+    assert (stop - start) * freq == pytest.approx(round(window * freq), abs=1e-9)
 
 
 @pytest.mark.parametrize("freq", [0.0, -2e6, math.nan, math.inf])
-def test_whole_window_fails(freq):
+def test_sweep_window_fails(freq):
     with pytest.raises(MeasureError):
-        sweeps.whole_window(freq)
+        conversion.gain_window(freq, sweeps.SHORTEST_WINDOW)
 
 
 # FIGURES
