@@ -32,7 +32,7 @@ Figures from `signoff run signoff/rxfe.toml` in `.ci/run` on a clean clone of co
 | S11, 2.40 to 2.48 GHz, every trim code | at most -8 dB | -9.01 dB | ss_hot | met, stretch -10 dB missed at ss_hot and ss_cold (extracted core) |
 | Tank resonance error after trim | at most 1.5 % | 0.45 % | ss_cold | met (extracted core) |
 | Untrimmed resonance error (code 4) | reported | 1.89 to 6.54 % | all | reported (extracted core) |
-| Power-down current, vdd and iref | at most 2 uA | 0.35 uA | ff_hot | met (extracted core) |
+| Power-down current, vdd and iref, 100 to 202 ns after entry, not settled | at most 2 uA | 0.35 uA | ff_hot | met (extracted core) |
 | Enable settling to 2 % | at most 2 us | 1.28 us | ss_cold | met (extracted core) |
 | Supply current at the end of the enable run | at least 1.2 mA | 1.74 mA | ss_cold | met (extracted core) |
 | Supply current, nominal sample | at most 2.5 mA at tt | 2.153 mA at tt; 1.756 to 2.677 mA over the corners | ff_hot | met at tt (extracted core, idd 18d8839) |

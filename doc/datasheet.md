@@ -61,7 +61,7 @@ Min and max are taken over the five corners and typ is tt, except for the mismat
 | Load-tank resonance error | after trim | 0.273 | 0.34 | 0.454 | % | <= 1.5 | extracted core | CI-18d8839 |
 | Load-tank resonance error | untrimmed, code 4 | 1.89 | 1.89 | 6.54 | % |  | extracted core | CI-18d8839 |
 | Supply current | LO running, no RF | 1.76 | 2.15 | 2.68 | mA | <= 2.5 at tt | extracted core | idd-18d8839 |
-| Power-down current | pd high, LO running | -0.00189 | -0.00189 | 0.354 | uA | <= 2 | extracted core | CI-18d8839 |
+| Power-down current | pd high, LO running, 100 to 202 ns after entry, not settled | -0.00189 | -0.00189 | 0.354 | uA | <= 2 | extracted core | CI-18d8839 |
 | Enable time | pd falling to 2 % of the final supply current | 0.561 | 1.01 | 1.28 | us | <= 2 | extracted core | CI-18d8839 |
 | Supply current at the end of the enable run | pd low, LO running | 1.74 | 2.14 | 2.65 | mA | >= 1.2 | extracted core | CI-18d8839 |
 | CMFB phase margin | worse of 1 pF differential and 2 pF a pin | 65.6 | 67.8 | 70.3 | deg | >= 60 | extracted core | CI-18d8839 |
@@ -115,7 +115,7 @@ The trim array adds capacitance to the T1 tank in binary steps of 1.6 to 2.3 % o
 
 ## Power-down and enable
 
-With pd high the iref input is opened, the bias references and every mirror are switched off, the quad gates are pulled to vdd and the IF load's header opens. The supply current, vdd and iref together, then stays below 0.36 uA at every corner (0.35 uA at ff_hot, the worst).
+With pd high the iref input is opened, the bias references and every mirror are switched off, the quad gates are pulled to vdd and the IF load's header opens. The supply current, vdd and iref together, then stays far below the 2 uA limit at every corner. The power-down run averages 100 to 202 ns after its start, before the current has settled with the LO running, so its figures read low.
 
 After pd falls, the supply current settles within 2 % of its final value in at most 1.28 us (ss_cold, CI-18d8839), and at the end of that run it is at least 1.74 mA, so the stack has started at every corner. The bias block also starts by itself as the supply comes up: after a 10 us and after a 1 ms supply ramp from 0 V with pd low, the replica feed is within 2 % of its final value by the end of the ramp at every corner, and its regulation loop keeps at least 65.9 degrees of phase margin (bench bias_loop in CI-18d8839, bias block schematic). The trim inputs are static levels from the register bank. A code change during reception has not been simulated.
 
@@ -136,4 +136,4 @@ The drawn core measures 217.2 um by 226.0 um (49087 um2) and is clean in DRC (Ma
 - iref must come from a source with at least 0.35 V of compliance below vdd, such as a PMOS mirror. The macro sinks it.
 - The LO should be stopped in power-down. vb_lo is pulled to vdd then, so a running LO swings the quad gates 0.6 V above vdd, which has not been checked for oxide stress, and the quad conducts at the LO troughs. The power-down figures above are taken with the LO running.
 - The supply was ideal in every simulation, so on-chip decoupling at vdd is the integrator's to size.
-- The trim code comes from the chip's register bank. It can be found once per part, with the LO running, by stepping the code for the largest IF gain. That method has not been simulated against the trim search of the benches.
+- The trim code comes from the chip's register bank. It is the code that the trim search picks for the part's corner (table above). Stepping the code for the largest IF gain fails at the fast corners, because T2 is not trimmed, so the gain peaks at a code whose T1 resonance misses the 1.5 % row.
