@@ -630,8 +630,9 @@ with it. Where a case's run comes with that work, the row says so.
        pd pull-up.
      - medium
      - The detector's pull-up and the injector are both switched off by pd.
-       The pd run reads at most 0.35 uA, at ff_hot (CI 18d8839), averaged
-       100 to 202 ns after entry, before the current settles.
+       The pd run reads 0.35 uA at ff_hot, its highest corner (CI 18d8839,
+       extracted), averaged 100 to 202 ns after entry, before the current
+       settles.
      - Row pd_current at every corner.
    * - 45
      - CI was to come under 30 minutes before rxfe_iq.toml adds about
